@@ -64,9 +64,9 @@ both ends of the range and in reset.
 The configuration adds three rows of its own at ss_cold, where the positive feedback is strongest:
 six fixed mismatch seeds at code 7 gave a PPFB loop gain L of 0.23 to 0.30 (limit 0.8), a least
 differential phase margin of 78.6 deg (limit 60) and at most 0.06% step overshoot (limit 5%), in
-the loops bench of the same run. docs/review.md traces each review finding to its bench.
+the loops bench of the same run. doc/design_review.rst traces each review finding to its bench.
 
-![Function bench at tt](docs/function_tt.png)
+![Function bench at tt](doc/function_tt.png)
 
 The plot is made by benches/plot_function.py from the function bench's record of that run (the
 whole S/H at tt, code 5). The model rows and the noise row have no bench yet; signoff/pending lists them with everything
@@ -99,7 +99,7 @@ everything that failed is on the pending list (signoff/pending), which `make tes
 | sizing/ | gm/ID table generator and the sizing sheets of each block |
 | spicla/ | measurements, the trim procedure, S/H record and loop-gain helpers (tested in tests/) |
 | signoff/ | configuration, locked limits, pending list |
-| docs/ | review table, design notes, plots |
+| doc/ | review table, design notes, plots |
 | tests/ | pytest tests, test inputs (tests/cases), planted faults (tests/faults) |
 
 The Python packages come from PyPI (numpy, pytest, matplotlib, gdstk); `.ci/run` installs them in
