@@ -3,8 +3,8 @@ Design review table
 
 The plan was reviewed before any circuit was drawn (findings R1 to R9), and a second reading of
 the plan added two cases (C1, C2). Each line names the bench or test that covers the finding and
-its latest result. Every figure is from the schematic netlists. "Sign-off run" means `signoff run
-signoff/spicla.toml`` of 2026-12-24 03:59 UTC; "block runs" means ``signoff sim` of the named block
+its latest result. Every figure is from the schematic netlists. "Sign-off run" means ``signoff run
+signoff/spicla.toml`` of 2026-12-24 03:59 UTC; "block runs" means ``signoff sim`` of the named block
 bench at the four corners on 2026-12-24 04:10 UTC; "crossings" means the same benches at ff 70 C
 1.62 V and ss 0 C 1.98 V (``--at vdd=...``) on 2026-12-24 03:55 UTC.
 
