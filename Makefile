@@ -1,33 +1,65 @@
 # Spicla sample-and-hold: simulation, sizing and sign-off
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+PYPI_PACKAGES := numpy pytest matplotlib gdstk
+SYSTEM_PYTHON := $(shell command -v python3)
+# benches that signoff runs as "python3 ..." get the venv's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
 CONFIG := signoff/spicla.toml
+CONFIGS := signoff/spicla.toml signoff/ota.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_hot
-BLOCK_BENCHES := ota_window ota_loops switch_ron clk_timing
+FUNCTION_RUN = build/signoff/spicla.sim.function/spec/function/$(CORNER)
+BLOCK_BENCHES := ota_loops switch_ron clk_timing
+# device probes (@m): on the schematic, whose operating point a C-only extraction keeps
+PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending gmid sizing blocks plots clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings clean
 
 # MAIN JOB: the whole S/H at typical, ramp and step, held samples, figures and a plot
-sim:
+sim: layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
-	cat build/signoff/spicla.sim.function/spec/function/$(CORNER)/post.log
-	$(PYTHON) benches/plot_function.py build/signoff/spicla.sim.function/spec/function/$(CORNER)/wave.txt build/sim/function_$(CORNER).png
+	cat $(FUNCTION_RUN)/post.log
+	$(PYTHON) benches/plot_function.py $(FUNCTION_RUN) build/sim/function_$(CORNER).png
 
 # CI: unit tests, then the sign-off of every configuration, then the open items
-test: pytest signoff pending
+test: layout pytest signoff pending
 
-pytest:
+# PYTHON PACKAGES from PyPI, in a venv of the checkout, made once
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q $(PYPI_PACKAGES)
+	touch $@
+
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+signoff: venv
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# PLOTS IN doc/: the function run at tt and the OTA layout
+plots: layout-plot
+	$(MAKE) sim CORNER=tt
+	cp build/sim/function_tt.png doc/function_tt.png
+
+# LAYOUT: the OTA drawn by its gdstk script (build/layout/ota.gds), and its picture in doc/
+layout: venv
+	$(PYTHON) layout/ota.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/ota.gds doc/ota_layout.png
+
 # SIZING
-gmid:
+gmid: venv
 	$(PYTHON) sizing/gmid.py
 
 sizing: gmid
@@ -36,9 +68,15 @@ sizing: gmid
 	$(PYTHON) sizing/clkgen.py
 
 # BLOCK BENCHES at every corner (figures only; no row judges them)
-blocks:
+blocks: venv
 	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+	for bench in $(PROBE_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; done; done
+
+# CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
+crossings: layout
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

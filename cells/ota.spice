@@ -100,9 +100,4 @@ XTI1N t1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 XTI2P t2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTI2N t2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE LOADS (estimated)
-Cw_x1 x1 vss 10f
-Cw_x2 x2 vss 10f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
 .ends ota

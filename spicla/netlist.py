@@ -1,6 +1,8 @@
-"""Small edits of SPICE subcircuits for loop-break benches: take one out, rewire a pin, copy a device."""
+"""Small edits of SPICE subcircuits for loop-break benches: find devices by their nets, rewire, add lines."""
 
 import re
+
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet\w*", re.I)
 
 
 def _lines(text):
@@ -41,6 +43,45 @@ def _device(lines, device):
         if words and words[0].lower() == device.lower():
             return index, words
     raise ValueError(f"no device {device}")
+
+
+def mosfets(lines):
+    """Every MOS line as (name, drain, gate, source): terminals d g s b, then the model."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "XxMm" and MOS_MODEL.fullmatch(words[5]):
+            out.append((words[0], words[1], words[2], words[3]))
+    return out
+
+
+def find_mos(lines, gate, channel):
+    """Names of the MOS devices with the gate on net `gate` and a source or drain on `channel`.
+
+    Names of device lines are not used: an extracted subcircuit renumbers its devices, writes
+    each finger as its own device and may swap source and drain. It keeps the net names.
+    """
+    gate, channel = gate.lower(), channel.lower()
+    found = [name for name, drain, g, source in mosfets(lines)
+             if g.lower() == gate and channel in (drain.lower(), source.lower())]
+    if not found:
+        raise ValueError(f"no MOS device with its gate on {gate} and a source or drain on {channel}")
+    return found
+
+
+def rewire_net(lines, device, old, new):
+    """Move each source or drain terminal of MOS `device` that is on net `old` to net `new`."""
+    lines = list(lines)
+    index, words = _device(lines, device)
+    moved = False
+    for pin in (1, 3):
+        if words[pin].lower() == old.lower():
+            words[pin] = new
+            moved = True
+    if not moved:
+        raise ValueError(f"{device} has no source or drain on {old}")
+    lines[index] = " ".join(words)
+    return lines
 
 
 def rewire(lines, device, pin, net):

@@ -10,24 +10,31 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from spicla import kit, loopgain, netlist  # noqa: E402
 
-PPFB_GATES = {"XM5A1": "g51", "XM5B1": "g51", "XM5C1": "g51",
-              "XM5A2": "g52", "XM5B2": "g52", "XM5C2": "g52"}
 LOAD = "5.5p"  # 5 pF bench load plus the CMFB sense capacitor
 
 
-# The PPFB gates are driven differentially through a DC-closed break, so L is the half-circuit
-# loop gain gm5 (R || r_eq). Each FVF loop is opened at the gate of M1C with Middlebrook's two
-# injections, exact with loading on both sides of the break.
+# The OTA's devices are found by their nets, so the same edits hold on the schematic and on the
+# extracted OTA (renumbered devices, one a finger). The PPFB gates are driven differentially
+# through a DC-closed break, so L is the half-circuit loop gain gm5 (R || r_eq). Each FVF loop is
+# opened at the gate of M1C with Middlebrook's two injections, exact with loading on both sides
+# of the break. M7's current is read in a 0 V source in series with its fingers.
 def variants(cells):
     base = netlist.strip_comments(netlist.subckt(cells, "ota"))
     ppfb = netlist.rename(base, "ota_ppfb", ["g51", "g52", "xa", "xb"])
-    for device, net in PPFB_GATES.items():
-        ppfb = netlist.rewire(ppfb, device, 1, net)
+    m5 = {"g51": netlist.find_mos(base, "x2", "x1"), "g52": netlist.find_mos(base, "x1", "x2")}
+    for net, devices in m5.items():
+        for device in devices:
+            ppfb = netlist.rewire(ppfb, device, 1, net)
     ppfb = netlist.add_lines(ppfb, ["Rxa x1 xa 1", "Rxb x2 xb 1"])
     fvf = netlist.rename(base, "ota_fvf", ["fr", "fd"])
-    fvf = netlist.rewire(fvf, "XMC1", 1, "fr")
+    for device in netlist.find_mos(base, "d1", "a1"):
+        fvf = netlist.rewire(fvf, device, 1, "fr")
     fvf = netlist.add_lines(fvf, ["Rfd d1 fd 1"])
-    return "\n".join(ppfb + fvf) + "\n"
+    probe = netlist.rename(base, "ota_m7")
+    for device in netlist.find_mos(base, "cmfb", "n1"):
+        probe = netlist.rewire_net(probe, device, "n1", "n1m7")
+    probe = netlist.add_lines(probe, ["Vm7 n1 n1m7 0"])
+    return "\n".join(ppfb + fvf + probe) + "\n"
 
 
 def instance(name, cell, extra_ports="", drive=0.5):
@@ -55,7 +62,7 @@ Vt0 t0 0 {bits[0] * vdd}
 Vt1 t1 0 {bits[1] * vdd}
 Vt2 t2 0 {bits[2] * vdd}
 """
-    text += instance("a", "ota")
+    text += instance("a", "ota_m7")
     text += instance("p", "ota_ppfb", "g51 g52 xa xb", drive=0)
     text += "Lb51 xb g51 1e9\nLb52 xa g52 1e9\nCb51 g51 tp 1\nCb52 g52 tn 1\n"
     text += "Vtp tp 0 dc 0 ac 0.5\nVtn tn 0 dc 0 ac -0.5\n"
@@ -66,7 +73,7 @@ Vt2 t2 0 {bits[2] * vdd}
 set wr_singlescale
 op
 let cm_mv = ((v(opa)+v(ona))/2 - v(vcm))*1000
-let im7_na = abs(@m.xoa.xm71.msky130_fd_pr__nfet_01v8[id])*1e9
+let im7_na = abs(i(v.xoa.vm7))*1e9
 echo "out_cm_err_mv = $&cm_mv"
 echo "m7_current_na = $&im7_na"
 ac dec 20 1 1g

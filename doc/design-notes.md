@@ -33,6 +33,30 @@ from the schematic netlists unless an entry says otherwise.
   detector (two nfets on the outputs against a 10 nA source) that turns on two PMOS pull-ups while
   both outputs are below about 0.55 V. In operation one output is always at vcm or above.
 
+## OTA layout
+
+Figures in this part are from the extracted OTA (Magic, wiring capacitance) in the S/H benches.
+
+- **Poly contact too near p+ diffusion.** The first drawing put each gate contact 0.17 um above
+  the diffusion; Magic flagged licon.9 and psdm.5a on every PMOS. The gate contact now sits
+  0.235 um above the diffusion on both device types.
+- **Wiring capacitance at X and Y of 188 and 198 fF.** Every net that spanned channels ran on its
+  channel's track to a met2 spine at the block's right edge, so X and Y (on five channels) and
+  the FVF nodes crossed the whole 150 um width. The FVF loop fell to 57.8 deg at tt (66.9 on the
+  schematic). Inner nets now rise on a met3 spine placed among their own pins, clear of every
+  met2 landing and 1.5 um from the MIMs; only the ports keep spines at the edge. X and Y fell to
+  127 and 142 fF, the FVF nodes D and A from about 57 to 23 and 13 fF, and the FVF loop is back
+  to 62.5 deg (tt) and 61.0 deg (ff_hot).
+- **X and Y unequal.** Y sat between X and P1 in each channel and took 25 fF from each. The
+  tracks of X, P1, P2 and Y are now the lowest in every channel in that order, so X and Y never
+  neighbour each other there, and each pair's second spine is placed beside the first's. A 10%
+  difference remains from the neighbours each track has in its own row.
+- **C_XY over its budget.** The plan allowed 75 fF at X and Y; the drawn block has 127 and
+  142 fF, most of it in the tracks along the 20-unit M3 and M4 rows and in the contacts of their
+  60 fingers. The budget protects the phase margin and the overshoot, which the loops rows judge
+  on the extracted OTA: least differential margin 74.1 deg at ss_cold (80.4 on the schematic),
+  overshoot under mismatch at most 0.1%.
+
 ## Benches and measurements
 
 - **Loop-break operating point at 0 V.** DC paths of 1 TOhm for the switched-capacitor nodes were
@@ -53,6 +77,13 @@ from the schematic netlists unless an entry says otherwise.
 - **Overshoot could not be read at the hold start.** The hold record begins a few ns after the
   interpolated p2 edge, so the step's start time fell outside it. Step figures now start at the
   record's first point and add the few ns back for settling time.
+- **Start-up trip figures lost between sweeps.** In the detector deck each `meas` result lives in
+  the plot of its own DC sweep, so after the next sweep the margin arithmetic found no vector and
+  ngspice voided the run. The trip levels are now kept in control-block variables (`set`).
+- **Detector sweeps on three dice.** The first start-up trip deck swept each output alone and both
+  together on separate OTA instances, and under mismatch each instance draws its own devices. One
+  OTA now takes all three sweeps; its second output follows a controlled source that either holds
+  it at 0 V or ties it to the first.
 
 ## Sampler and CMFB
 
@@ -92,3 +123,26 @@ from the schematic netlists unless an entry says otherwise.
   cgso, cgdo and cgbo, within 1% of an AC measurement.
 - **Width scaling.** Figures scaled from W = 5 um are off by 16 to 31% at other widths because the
   models are binned. Final sizes are checked with operating points on the real netlist.
+
+## Crossings
+
+`make crossings` runs the short block benches and the function deck once where the specification's
+ranges cross and the four corners do not reach (passives against devices, supply against
+temperature, the reference current, the clock's duty cycle and edges). Figures here are from the
+extracted OTA, except ota_window.
+
+- **Supply crossings simulated with corner passives.** The crossings script gave the ss run at
+  1.98 V and 0 C high-resistance poly and MIM, and the ff run at 1.62 V and 70 C low ones, so
+  neither was the supply crossing it was named for. Both now keep the kit's typical res and cap.
+  Only ff with high passives and ss with low ones move the passives against the devices.
+- **Window bench unreadable on the extracted OTA.** ota_window reads operating points by device
+  name (@m.xo.xmb1...), and the extraction renumbers the devices, so every measure failed. The
+  crossings run it on the schematic, as `make blocks` does.
+- **Least margin at ff with high passives.** This is not a failure, but it is the thinnest case.
+  At ff, 70 C and 1.98 V with high res and cap, code 7 gives an FVF crossover only 5.2 times the
+  OTA's (budget 5) and a differential phase margin of 66.2 deg in the S/H (74.7 deg at ff_hot).
+  R1 and R2 are 14% high, so the PPFB loop gain rises from 0.27 to 0.35 and the OTA crossover by
+  16%. The MIM compensation capacitors are 12% high and lower the FVF crossover by 14%. On the
+  schematic the same case has 78.2 deg and a ratio of 7.1, so most of the loss is wiring
+  capacitance. R1 = R2 = 300k (instead of 350k) gives 81.2 deg and 8.5 on the schematic, for 1.6 dB
+  less open-loop gain at code 7. This change is not made yet.
