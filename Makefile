@@ -17,7 +17,7 @@ BLOCK_BENCHES := ota_loops switch_ron clk_timing
 # device probes (@m): on the schematic, whose operating point a C-only extraction keeps
 PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic clean
 
 # MAIN JOB: the whole S/H at typical, ramp and step, held samples, figures and a plot
 sim: layout
@@ -75,6 +75,12 @@ blocks: venv
 	  signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; done; done
 
 # CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
+# THE SAME ROWS ON THE OTA'S SCHEMATIC (no wiring), for comparison with the drawn OTA:
+# build/schematic.toml is signoff/spicla.toml without the OTA's layout
+schematic: venv
+	sed '/^# THE OTA AS DRAWN/,/^parasitics/d; s/^include = .*/&\nname = "spicla_schematic"/' $(CONFIG) > build/schematic.toml
+	signoff run build/schematic.toml --only spec
+
 crossings: layout
 	$(PYTHON) benches/crossings.py
 

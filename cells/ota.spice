@@ -30,8 +30,8 @@ XRD4 sb2 a2 vss sky130_fd_pr__res_high_po_0p35 l=208
 * NESTED-FEEDBACK LOAD (unit finger 0.5/2, lvt keeps X above node A)
 XM31 x1 z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8 $ 10 units
 XM32 x2 z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8 $ 10 units
-XR1 x1 z vss sky130_fd_pr__res_high_po_0p35 l=365 $ 350k: loop gain gm5 R <= 0.8 at code 7
-XR2 x2 z vss sky130_fd_pr__res_high_po_0p35 l=365 $ as XR1
+XR1 x1 z vss sky130_fd_pr__res_high_po_0p35 l=260.4 $ 250k: X and Y settle fast enough with the drawn wiring (no step overshoot); L = gm5 R about 0.2 at code 7
+XR2 x2 z vss sky130_fd_pr__res_high_po_0p35 l=260.4 $ as XR1
 
 * PPFB SEGMENTS (alpha = 0.1 code)
 XM5A1 x1 x2 s5a1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, bit 0

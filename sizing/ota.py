@@ -18,7 +18,7 @@ TEMP_K = {"tt": 300.15, "ss_cold": 273.15, "ss_hot": 343.15, "ff_hot": 343.15}
 # DESIGN CHOICES
 IB1 = 100e-9  # FVF and input pair quiescent current
 IB2 = 100e-9  # level shifter, near IB1 for the FVF loop's second pole
-R_LCMFB = 350e3  # R1 = R2
+R_LCMFB = 250e3  # R1 = R2: X and Y time constant with the drawn wiring (design notes)
 R_DEG = 200e3  # input source degeneration
 C_LOAD = 5.5e-12  # 5 pF bench load plus the CMFB sense capacitor
 BETA = 0.85  # CH / (CH + C_in + C_wire) in hold
@@ -91,7 +91,7 @@ DEVICES = [
     ("XIB2A/B", "nfet_01v8", 1, 8, "IB2 mirror of bias XMN1"),
     ("XCC1/2", "cap_mim_m3_1", 7, 7, "100 fF: FVF loop crossover near 2 MHz, 60 deg"),
     ("XM31/32", "pfet_01v8_lvt", 5, 2, "10 units of 0.5/2; lvt keeps X above node A"),
-    ("XR1/2", "res_high_po_0p35", 0.35, 365, "350k: L below 0.8 at code 7"),
+    ("XR1/2", "res_high_po_0p35", 0.35, 260.4, "250k: no step overshoot with the drawn X/Y wiring; L about 0.2 at code 7"),
     ("XM5*", "pfet_01v8_lvt", 0.5, 2, "1, 2, 4 units: alpha = 0.1 code"),
     ("XM41/42 + XM4*", "pfet_01v8_lvt", 10, 2, "20 units + 2, 4, 8: I4 = 2 IB1 at every code"),
     ("XMCP1/2", "pfet_01v8_lvt", 8, 0.5, "weak-inversion cascode"),

@@ -45,17 +45,31 @@ Figures in this part are from the extracted OTA (Magic, wiring capacitance) in t
   the FVF nodes crossed the whole 150 um width. The FVF loop fell to 57.8 deg at tt (66.9 on the
   schematic). Inner nets now rise on a met3 spine placed among their own pins, clear of every
   met2 landing and 1.5 um from the MIMs; only the ports keep spines at the edge. X and Y fell to
-  127 and 142 fF, the FVF nodes D and A from about 57 to 23 and 13 fF, and the FVF loop is back
-  to 62.5 deg (tt) and 61.0 deg (ff_hot).
+  127 and 142 fF, the FVF nodes D and A from about 57 to 23 and 13 fF, and the FVF loop came
+  back to 62.5 deg (tt) and 61.0 deg (ff_hot).
 - **X and Y unequal.** Y sat between X and P1 in each channel and took 25 fF from each. The
   tracks of X, P1, P2 and Y are now the lowest in every channel in that order, so X and Y never
   neighbour each other there, and each pair's second spine is placed beside the first's. A 10%
   difference remains from the neighbours each track has in its own row.
-- **C_XY over its budget.** The plan allowed 75 fF at X and Y; the drawn block has 127 and
-  142 fF, most of it in the tracks along the 20-unit M3 and M4 rows and in the contacts of their
-  60 fingers. The budget protects the phase margin and the overshoot, which the loops rows judge
-  on the extracted OTA: least differential margin 74.1 deg at ss_cold (80.4 on the schematic),
-  overshoot under mismatch at most 0.1%.
+- **Step overshoot of 4 to 9% at code 7 on the extracted OTA.** With 133 and 148 fF of wiring at
+  X and Y (the plan allowed 75 fF), a full-scale hold step at code 7 overshot 3.9% at tt and
+  8.9% at fs, 1.62 V, 0 C, against the 5% budget; the schematic gave 0.0%. Deleting only the
+  capacitances that touch X and Y from the extracted netlist brought it back to 0.0%, and halving
+  them to 0.5%: after the class AB boost, X and Y recover with R/(1 - L) C_XY, which then outlasts
+  the closed-loop settling. The layout had been compacted already (entries above), so R1 = R2
+  went from 350k to 250k: L at code 7 falls from 0.29 to 0.21 and R/(1 - L) by 30%. The step now
+  overshoots under 0.01% at every code and corner, fs cold included, and still 0.0% at fs cold
+  with the X/Y wiring scaled by 1.5. Open-loop gain falls by about 2 dB, to 66.7 to 67.9 dB at tt
+  (A beta >= 330 needs 51.8 dB); the FVF crossover is now 9.7 to 12 times the OTA's (was 6.9).
+  Two own rows now hold the 5% budget at every code and corner (step_overshoot_codes,
+  step_overshoot_trimmed).
+- **FVF loops thinner than on the schematic.** The level shifter's output D and node A carry
+  18 and 15 fF of wiring, and the FVF margin is 63.2 deg at tt and 61.8 deg at ff_hot (65 to 69 on
+  the schematic), above the 60 deg budget. Putting the FVF pairs, the input quad and the level
+  shifters at the left of their row, under the degeneration resistors, took D from 23 to 18 fF and
+  the margin up by 0.8 deg. Moving the IB1 sources next to node C's other devices lowered C's
+  wiring but raised the FVF crossover and cost 1.5 deg, so they stay in the top PMOS row, where
+  C's wiring adds to the 100 fF compensation capacitor.
 
 ## Benches and measurements
 
