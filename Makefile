@@ -76,10 +76,11 @@ blocks: venv
 
 # CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
 # THE SAME ROWS ON THE OTA'S SCHEMATIC (no wiring), for comparison with the drawn OTA:
-# build/schematic.toml is signoff/spicla.toml without the OTA's layout
+# build/schematic.toml is signoff/spicla.toml without the OTA's layout; not a sign-off
 schematic: venv
 	sed '/^# THE OTA AS DRAWN/,/^parasitics/d; s/^include = .*/&\nname = "spicla_schematic"/' $(CONFIG) > build/schematic.toml
-	signoff run build/schematic.toml --only spec
+	signoff run build/schematic.toml --only spec || \
+	  echo "make schematic: figures only; its verdict fails on the rows that signoff/pending holds for spicla"
 
 crossings: layout
 	$(PYTHON) benches/crossings.py

@@ -161,8 +161,9 @@ def netlist(bench):
 
 def run(config, case, corner, bench, name):
     out = WORK / "runs" / case / name
+    # nominal devices only: the mismatch rows of a bench are the sign-off's, not the crossings'
     cmd = ["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", corner, "-j", "1",
-           "--out", str(out.relative_to(ROOT))]
+           "--samples", "0", "--out", str(out.relative_to(ROOT))]
     if bench in SCHEMATIC:
         cmd.append("--schematic")
     begin = time.monotonic()

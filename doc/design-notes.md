@@ -152,11 +152,10 @@ extracted OTA, except ota_window.
 - **Window bench unreadable on the extracted OTA.** ota_window reads operating points by device
   name (@m.xo.xmb1...), and the extraction renumbers the devices, so every measure failed. The
   crossings run it on the schematic, as `make blocks` does.
-- **Least margin at ff with high passives.** This is not a failure, but it is the thinnest case.
-  At ff, 70 C and 1.98 V with high res and cap, code 7 gives an FVF crossover only 5.2 times the
-  OTA's (budget 5) and a differential phase margin of 66.2 deg in the S/H (74.7 deg at ff_hot).
-  R1 and R2 are 14% high, so the PPFB loop gain rises from 0.27 to 0.35 and the OTA crossover by
-  16%. The MIM compensation capacitors are 12% high and lower the FVF crossover by 14%. On the
-  schematic the same case has 78.2 deg and a ratio of 7.1, so most of the loss is wiring
-  capacitance. R1 = R2 = 300k (instead of 350k) gives 81.2 deg and 8.5 on the schematic, for 1.6 dB
-  less open-loop gain at code 7. This change is not made yet.
+- **Thinnest crossing at ff with high passives (R1 = R2 = 350k).** Not a failure, but the least
+  room: at ff, 70 C and 1.98 V with high res and cap, code 7 gave an FVF crossover only 5.2 times
+  the OTA's (budget 5) and a differential phase margin of 66.2 deg in the S/H. R1 and R2 are 14%
+  high there, so the PPFB loop gain rose from 0.27 to 0.35 and the OTA crossover by 16%, while the
+  MIM compensation capacitors, 12% high, lowered the FVF crossover by 14%. The step overshoot that
+  led to R1 = R2 = 250k (OTA layout, above) cured this too: the same case now gives L = 0.26 and a
+  ratio of 7.4 (crossings of 08:52 UTC).
