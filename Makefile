@@ -19,9 +19,9 @@ PROBE_BENCHES := ota_window
 
 .PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic clean
 
-# MAIN JOB: the whole S/H at typical, ramp and step, held samples, figures and a plot
+# MAIN JOB: the whole S/H at one corner (nominal devices), ramp and step, held samples, figures and a plot
 sim: layout
-	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 	cat $(FUNCTION_RUN)/post.log
 	$(PYTHON) benches/plot_function.py $(FUNCTION_RUN) build/sim/function_$(CORNER).png
 
