@@ -38,7 +38,7 @@ netlist. The runs are:
    * - R2
      - PPFB stability judged by alpha; L = gm5 (R || r_eq) decides latch-up.
      - high
-     - R = 350k; L printed per code and corner; the transient rows prove the load works.
+     - R = 250k (350k until the drawn X/Y wiring made the step overshoot); L printed per code and corner; the transient rows prove the load works.
      - benches/blocks/ota_loops.py (L per code by a DC-closed break of the M5 gates); own row ppfb_loop_gain_mismatch.
      - Block runs (extracted): L at code 7 is 0.21 (tt), 0.21 (ss_cold), 0.21 (ss_hot), 0.20 (ff_hot) with R = 250k. Six mismatch seeds at code 7, ss_cold (sign-off run, extracted): 0.17 to 0.25 (schematic run 0.16 to 0.22). Crossings (extracted): 0.26 at most (reference at 130 nA; ff with high passives 0.26).
    * - R3
@@ -50,8 +50,8 @@ netlist. The runs are:
    * - R4
      - No overshoot budget; the trim has nothing to choose if every code overshoots 10%.
      - high
-     - 200 kOhm source degeneration on the input and FVF devices; NoEligibleCode when no code is eligible.
-     - trimmed prints overshoot per code; tests/test_trim.py (no eligible code, 10% not eligible); own row step_overshoot_mismatch.
+     - 200 kOhm source degeneration on the input and FVF devices; R1 = R2 = 250k against the drawn X/Y wiring; NoEligibleCode when no code is eligible.
+     - trimmed prints overshoot per code; tests/test_trim.py (no eligible code, 10% not eligible); own rows step_overshoot_codes and step_overshoot_trimmed (5% at every code and corner) and step_overshoot_mismatch.
      - Sign-off run (extracted): overshoot under 0.01% at every code and corner (own rows step_overshoot_codes and step_overshoot_trimmed, limit 5%); before R = 250k the extracted OTA overshot 3.9% at tt and 8.9% at fs_cold, code 7 (design notes). Mismatch at code 7, ss_cold: at most 0.03%.
    * - R5
      - The simple output stage cannot reach the gain budget.

@@ -2,9 +2,9 @@
 
 Every finger is its own diffusion island with source, gate and drain brought up on li1 to a
 row of pins. Above each row runs a channel of horizontal met1 tracks, one track a net, reached
-by vertical met2 stubs. Nets that leave a channel, and the ports, go to met2 spines at the
-right. Each row stands on its own substrate or well tap, whose met1 rail is the top track of
-the channel below.
+by vertical met2 stubs. An inner net that spans channels rises on a met3 spine among its own
+pins; the ports go to labelled met2 spines at the right edge. Each row stands on its own
+substrate or well tap, whose met1 rail is the top track of the channel below.
 """
 
 import argparse
@@ -428,8 +428,7 @@ def place_spine(net, segments, pins, met2, met3, target=None):
         line = (x - 0.17, ys[0] - 0.17, x + 0.17, ys[-1] + 0.17)
         if any(overlaps(pad, met2, 0.14) for pad in pads):
             continue
-        if overlaps(line, [b for b, keep in met3], 0) or any(
-                overlaps(line, [b], keep) for b, keep in met3):
+        if any(overlaps(line, [b], keep) for b, keep in met3):
             continue
         return x
     raise ValueError(f"no place for the spine of {net}")
