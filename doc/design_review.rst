@@ -100,7 +100,7 @@ netlist. The runs are:
      - high
      - The Makefile builds build/venv (numpy, pytest, matplotlib, gdstk) for every target that needs it; ``.ci/run`` only checks the system packages and tools.
      - ``make sim`` and ``.ci/run`` in a clean clone with an empty HOME.
-     - See the closing lines of this table's run list: both run in a fresh clone (results in the M2 record below).
+     - Fresh clones with an empty HOME on 2026-12-24: ``make sim`` built the environment, printed the 18 held samples and wrote build/sim/function_tt.png (1 min 21 s); ``.ci/run`` passed in 16 min 20 s on 8 cores (signoff/spicla.toml OPEN on the two model rows only, signoff/ota.toml PASS).
    * - M2-2
      - The function plot's title said "tt" whatever corner was run.
      - minor
