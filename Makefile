@@ -74,7 +74,6 @@ blocks: venv
 	for bench in $(PROBE_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; done; done
 
-# CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
 # THE SAME ROWS ON THE OTA'S SCHEMATIC (no wiring), for comparison with the drawn OTA:
 # build/schematic.toml is signoff/spicla.toml without the OTA's layout; not a sign-off
 schematic: venv
@@ -82,6 +81,7 @@ schematic: venv
 	signoff run build/schematic.toml --only spec || \
 	  echo "make schematic: figures only; its verdict fails on the rows that signoff/pending holds for spicla"
 
+# CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
 crossings: layout
 	$(PYTHON) benches/crossings.py
 

@@ -11,9 +11,6 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from spicla import kit  # noqa: E402
-
 CONFIG = ROOT / "signoff" / "spicla.toml"
 WORK = ROOT / "build" / "crossings"
 BENCHES = ("ota_window", "ota_loops", "switch_ron", "clk_timing", "function")
@@ -138,18 +135,11 @@ def toml_value(value):
 
 
 def ota_loops_at(iref):
-    """The OTA block bench with another reference current: its decks' Iref line replaced."""
+    """The OTA block bench with another reference current."""
     sys.path.insert(0, str(ROOT / "benches" / "blocks"))
     import ota_loops  # noqa: E402
 
-    original = kit.run_deck
-
-    def run_deck(text, workdir, *args, **kwargs):
-        if text.count(IREF + "\n") != 1:
-            raise RuntimeError(f"ota_loops deck: '{IREF}' found {text.count(IREF)} times, once expected")
-        return original(text.replace(IREF + "\n", f"Iref vdd iref {iref}\n"), workdir, *args, **kwargs)
-
-    kit.run_deck = run_deck
+    ota_loops.IREF = iref
     ota_loops.main()
 
 

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from spicla import kit, loopgain, netlist  # noqa: E402
 
 LOAD = "5.5p"  # 5 pF bench load plus the CMFB sense capacitor
+IREF = "100n"  # reference current into the bias block (the macro's iref pin)
 
 
 # The OTA's devices are found by their nets, so the same edits hold on the schematic and on the
@@ -55,7 +56,7 @@ def deck(header, cells, code, vdd):
     bits = [(code >> bit) & 1 for bit in range(3)]
     text = header + cells + variants(cells) + f"""
 Vdd vdd 0 {{vdd}}
-Iref vdd iref 100n
+Iref vdd iref {IREF}
 Xb vdd 0 iref vbn vbp vbcm bias
 Vcm vcm 0 {{vdd/2}}
 Vt0 t0 0 {bits[0] * vdd}
