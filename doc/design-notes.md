@@ -56,10 +56,13 @@ Figures in this part are from the extracted OTA (Magic, wiring capacitance) in t
   8.9% at fs, 1.62 V, 0 C, against the 5% budget; the schematic gave 0.0%. Deleting only the
   capacitances that touch X and Y from the extracted netlist brought it back to 0.0%, and halving
   them to 0.5%: after the class AB boost, X and Y recover with R/(1 - L) C_XY, which then outlasts
-  the closed-loop settling. The layout had been compacted already (entries above), so R1 = R2
+  the closed-loop settling. (These figures are from the trim-search deck of benches/trimmed.py run
+  at code 7 on copies of the extracted netlist with those capacitances edited, on 2026-12-24; the
+  copies and the script that ran them were throwaway and are not kept. The 3.9% is also what
+  `signoff sim signoff/spicla.toml trimmed --corner tt` printed for code 7 that day.) The layout had been compacted already (entries above), so R1 = R2
   went from 350k to 250k: L at code 7 falls from 0.29 to 0.21 and R/(1 - L) by 30%. The step now
-  overshoots under 0.01% at every code and corner, fs cold included, and still 0.0% at fs cold
-  with the X/Y wiring scaled by 1.5. Open-loop gain falls by about 2 dB, to 66.7 to 67.9 dB at tt
+  overshoots under 0.01% at every code and corner, fs cold included (sign-off run of 08:06 UTC),
+  and still 0.0% at fs cold with the X/Y wiring scaled by 1.5 (throwaway copy, as above). Open-loop gain falls by about 2 dB, to 66.7 to 67.9 dB at tt
   (A beta >= 330 needs 51.8 dB); the FVF crossover is now 9.7 to 12 times the OTA's (was 6.9).
   Two own rows now hold the 5% budget at every code and corner (step_overshoot_codes,
   step_overshoot_trimmed).
