@@ -35,7 +35,10 @@ from the schematic netlists unless an entry says otherwise.
 
 ## OTA layout
 
-Figures in this part are from the extracted OTA (Magic, wiring capacitance) in the S/H benches.
+Figures in this part are from the extracted OTA (Magic, wiring capacitance) in the S/H benches. A net's wiring
+capacitance is the sum of its capacitors in build/extracted/ota.spice (`signoff extract
+signoff/spicla.toml ota`) for the drawing of that entry; loop figures are from `signoff sim ...
+ota_loops` on the same drawing.
 
 - **Poly contact too near p+ diffusion.** The first drawing put each gate contact 0.17 um above
   the diffusion; Magic flagged licon.9 and psdm.5a on every PMOS. The gate contact now sits
