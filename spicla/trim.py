@@ -3,6 +3,8 @@
 import collections.abc
 import dataclasses
 import math
+import re
+import sys
 
 import numpy as np
 
@@ -101,3 +103,145 @@ def search(tester, codes=CODES, inputs=(-0.4, 0.4)):
         overshoots[code] = _reading(tester.overshoot(code), f"overshoot at code {code}")
 
     return TrimResult(choose(gain_errors, overshoots), gain_errors, overshoots, held, inputs)
+
+
+# TESTER LOG
+
+HEADER = "code,input_v,held_v,overshoot_pct"
+FIELDS = HEADER.split(",")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    line: int
+    input_v: float
+    held_v: float
+    overshoot_pct: float
+
+
+class LoggedTester:
+    """Readings of a tester log, served to search as the bench would measure them."""
+
+    def __init__(self, rows):
+        self.rows = rows  # by code, two each
+
+    def held(self, code, vin):
+        return next(row.held_v for row in self.rows[code] if row.input_v == vin)
+
+    def overshoot(self, code):
+        return self.rows[code][0].overshoot_pct
+
+
+def _code_field(text, line):
+    text = text.strip()
+    if not text:
+        raise BadReading(f"line {line}: code missing")
+    if not re.fullmatch(r"\d+", text) or int(text) not in CODES:
+        raise BadReading(f"line {line}: code {text!r} is not a trim code {CODES[0]} to {CODES[-1]}")
+    return int(text)
+
+
+def _number_field(text, name, line):
+    text = text.strip()
+    if not text:
+        raise BadReading(f"line {line}: {name} missing")
+    if not NUMBER.fullmatch(text):
+        try:
+            float(text)
+        except ValueError:
+            raise BadReading(f"line {line}: {name} {text!r} is not a number") from None
+        raise BadReading(f"line {line}: {name} is {text}, not a finite reading")
+    value = float(text)
+    if not math.isfinite(value):
+        raise BadReading(f"line {line}: {name} is {text}, not a finite reading")
+    return value
+
+
+def _volts(values):
+    return ", ".join(f"{value:g}" for value in values) + " V"
+
+
+def read_log(text):
+    """Rows by code of a tester log: two DC inputs at every code 0 to 7, codes ascending.
+
+    Every code must be held at the same two inputs, in either order, and repeat its
+    overshoot on both rows.
+    """
+    lines = text.splitlines()
+    if not lines or lines[0] != HEADER:
+        raise BadReading(f"line 1: header {HEADER!r} expected")
+
+    rows = {}
+    for line, content in enumerate(lines[1:], 2):
+        if not content.strip():
+            continue
+        fields = content.split(",")
+        if len(fields) != len(FIELDS):
+            raise BadReading(f"line {line}: {len(fields)} fields, {len(FIELDS)} expected")
+        code = _code_field(fields[0], line)
+        row = Row(line, *(_number_field(text, name, line) for text, name in zip(fields[1:], FIELDS[1:])))
+        if row.overshoot_pct < 0:
+            raise BadReading(f"line {line}: overshoot_pct {row.overshoot_pct:g} is negative")
+        if rows and code < max(rows):
+            raise BadReading(f"line {line}: code {code} after code {max(rows)}; codes must ascend")
+        at_code = rows.setdefault(code, [])
+        if len(at_code) == 2:
+            raise BadReading(f"line {line}: third reading at code {code}; two expected")
+        if at_code and at_code[0].input_v == row.input_v:
+            raise BadReading(f"line {line}: input {row.input_v:g} V read twice at code {code}")
+        at_code.append(row)
+
+    inputs = None
+    for code in CODES:
+        if code not in rows:
+            raise BadReading(f"code {code} absent; codes {CODES[0]} to {CODES[-1]} needed")
+        first, *others = rows[code]
+        if not others:
+            raise BadReading(f"code {code} has one reading (line {first.line}); two inputs needed")
+        second = others[0]
+        if first.overshoot_pct != second.overshoot_pct:
+            raise BadReading(f"code {code}: overshoot {first.overshoot_pct:g}% on line {first.line}, "
+                             f"{second.overshoot_pct:g}% on line {second.line}")
+        held_at = (first.input_v, second.input_v)
+        if inputs is None:
+            inputs = held_at
+        elif set(held_at) != set(inputs):
+            raise BadReading(f"code {code} held at {_volts(held_at)} (lines {first.line}, {second.line}), "
+                             f"not at the {_volts(inputs)} of code {CODES[0]}")
+    return inputs, rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m spicla.trim READINGS.csv", file=sys.stderr)
+        return 2
+    path = argv[0]
+    try:
+        with open(path, encoding="utf-8-sig") as log:
+            text = log.read()
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"{path}: cannot read: {error}", file=sys.stderr)
+        return 2
+
+    # A bad log exits 2 (test again), a part with no eligible code exits 1 (reject it).
+    try:
+        inputs, rows = read_log(text)
+        result = search(LoggedTester(rows), CODES, inputs)
+    except BadReading as error:
+        print(f"{path}: {error}", file=sys.stderr)
+        return 2
+    except NoEligibleCode as error:
+        print(f"{path}: no eligible code: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'code':>4}  {'gain error %':>12}  {'overshoot %':>11}")
+    for code in CODES:
+        print(f"{code:>4}  {result.gain_error_pct[code]:>+12.3f}  {result.overshoot_pct[code]:>11.2f}")
+    print(f"code = {result.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
