@@ -1,5 +1,4 @@
 .subckt bias vdd vss iref vbn vbp vbcm
-* sizes: sizing/ota.py
 
 * NMOS REFERENCE DIODE
 XMN1 iref iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the OTA's IB2 sinks

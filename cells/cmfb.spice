@@ -2,7 +2,7 @@
 
 * SENSE CAPACITORS C4
 * Top plate (c0) on cmfb, the only high-impedance node of the block.
-XC4p1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 125 fF unit, C4 = 2 units = 250 fF, sizing/switches.py
+XC4p1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 125 fF unit, C4 = 2 units = 250 fF
 XC4p2 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
 XC4n1 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
 XC4n2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76

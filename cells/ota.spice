@@ -1,5 +1,4 @@
 .subckt ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
-* sizes: sizing/ota.py
 
 * FVF SIDE 1 (gate at inp)
 XMB1 c1 inp sb1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt, gm/ID 25: lower window edge
@@ -10,18 +9,18 @@ XIB2A d1 vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=
 XCC1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF: FVF loop dominant pole, UGB about 2 MHz
 
 * FVF SIDE 2 (gate at inn)
-XMB2 c2 inn sb2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as XMB1
-XMC2 a2 d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as XMC1
-XMD2 vdd c2 d2 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMD1
-XIB1B c2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as XIB1A
-XIB2B d2 vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XIB2A
-XCC2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ as XCC1
+XMB2 c2 inn sb2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMC2 a2 d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMD2 vdd c2 d2 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIB1B c2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XIB2B d2 vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCC2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * INPUT PAIR (sources on the other side's FVF node)
 * Source degeneration limits the peak class AB current to a few uA. Without it a
 * full-scale hold step overshot by 29% at code 0 and 46% at code 7 (design notes).
 XMA1 x1 inp sa1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matched to XMB2: IB1 quiescent
-XMA2 x2 inn sa2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matched to XMB1
+XMA2 x2 inn sa2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XRD1 sa1 a2 vss sky130_fd_pr__res_high_po_0p35 l=208 $ 200k: caps the class AB boost, no overshoot
 XRD2 sa2 a1 vss sky130_fd_pr__res_high_po_0p35 l=208
 XRD3 sb1 a1 vss sky130_fd_pr__res_high_po_0p35 l=208 $ matches XRD1 so M1A keeps IB1
@@ -29,17 +28,17 @@ XRD4 sb2 a2 vss sky130_fd_pr__res_high_po_0p35 l=208
 
 * NESTED-FEEDBACK LOAD (unit finger 0.5/2, lvt keeps X above node A)
 XM31 x1 z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8 $ 10 units
-XM32 x2 z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8 $ 10 units
+XM32 x2 z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
 XR1 x1 z vss sky130_fd_pr__res_high_po_0p35 l=260.4 $ 250k: X and Y settle fast enough with the drawn wiring (no step overshoot); L = gm5 R about 0.2 at code 7
-XR2 x2 z vss sky130_fd_pr__res_high_po_0p35 l=260.4 $ as XR1
+XR2 x2 z vss sky130_fd_pr__res_high_po_0p35 l=260.4
 
 * PPFB SEGMENTS (alpha = 0.1 code)
 XM5A1 x1 x2 s5a1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, bit 0
-XM5A2 x2 x1 s5a2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, bit 0
+XM5A2 x2 x1 s5a2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B1 x1 x2 s5b1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 2 units, bit 1
-XM5B2 x2 x1 s5b2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 2 units, bit 1
+XM5B2 x2 x1 s5b2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XM5C1 x1 x2 s5c1 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ 4 units, bit 2
-XM5C2 x2 x1 s5c2 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ 4 units, bit 2
+XM5C2 x2 x1 s5c2 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 XS5A1 s5a1 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch: under 1 mV drop
 XS5A2 s5a2 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS5B1 s5b1 t1b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,13 +48,13 @@ XS5C2 s5c2 t2b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * PMOS OUTPUTS (2 units per load unit: I4 = 2 IB1 at every code)
 XM41 p1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=20 ad=2.9 as=2.9 pd=31.6 ps=31.6 $ 20 units
-XM42 p2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=20 ad=2.9 as=2.9 pd=31.6 ps=31.6 $ 20 units
+XM42 p2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=20 ad=2.9 as=2.9 pd=31.6 ps=31.6
 XM4A1 p1 x1 s4a1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 2 units, bit 0
-XM4A2 p2 x2 s4a2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 2 units, bit 0
+XM4A2 p2 x2 s4a2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XM4B1 p1 x1 s4b1 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ 4 units, bit 1
-XM4B2 p2 x2 s4b2 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ 4 units, bit 1
+XM4B2 p2 x2 s4b2 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 XM4C1 p1 x1 s4c1 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64 $ 8 units, bit 2
-XM4C2 p2 x2 s4c2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64 $ 8 units, bit 2
+XM4C2 p2 x2 s4c2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
 XS4A1 s4a1 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4A2 s4a2 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4B1 s4b1 t1b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,15 +62,15 @@ XS4B2 s4b2 t1b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XS4C1 s4c1 t2b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4C2 s4c2 t2b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCP1 outp vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak-inversion cascode: gain
-XMCP2 outn vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMCP1
+XMCP2 outn vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS OUTPUTS FROM THE FVF NODES (class AB) AND CMFB DEVICES
 XM61 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMC1: IB1
-XM62 n2 d2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMC2
+XM62 n2 d2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM71 n1 cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ I4 - I6 = IB1; replica XMN3 in bias at half width
-XM72 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as XM71
+XM72 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMCN1 outp vcn n1 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ weak-inversion cascode: gain
-XMCN2 outn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ as XMCN1
+XMCN2 outn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * CASCODE BIAS (50 nA each)
 XMBP vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XIB1A
@@ -86,11 +85,11 @@ XMDP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1
 * always at vcm or above, so the pull-ups stay off.
 XSUP g vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA
 XSU1 g outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 nA near 0.55 V
-XSU2 g outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSU1
+XSU2 g outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUIP gb g vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUIN gb g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUP1 outp gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers M6 with D high
-XSUP2 outn gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSUP1
+XSUP2 outn gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIM INVERTERS (static pins)
 XTI0P t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -3,7 +3,7 @@
 * HOLD CAPACITORS
 * Top plate (c0) on the summing node. The met3 bottom plate and its substrate
 * capacitance stay on the left plate, which is always driven (input, then output).
-XCHp1 sump lp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF unit, 4 units = 2 pF, sizing/switches.py
+XCHp1 sump lp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF unit, 4 units = 2 pF
 XCHp2 sump lp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCHp3 sump lp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCHp4 sump lp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -13,7 +13,7 @@ XCHn3 sumn ln sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCHn4 sumn ln sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
 * S1 INPUT SWITCHES (p1)
-XS1pn inp p1 lp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron 20k worst at ss_cold, budget 50k, sizing/switches.py
+XS1pn inp p1 lp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron 20k worst at ss_cold, budget 50k
 XS1pp inp p1b lp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the top of the range
 XS1nn inn p1 ln vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1np inn p1b ln vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,10 +3,11 @@
 
 Device data (starving-device current, restore threshold, on and off currents, MOS-cap Cox) come
 from operating points and DC sweeps of single devices at each corner; the rest is arithmetic.
-Prints every device's W/L and checks it against cells/clkgen.spice.
+Prints the device table and checks the derived sizes against it; --devices lists the table alone.
 Run from the project root: python3 sizing/clkgen.py
 """
 
+import argparse
 import math
 import pathlib
 import sys
@@ -29,8 +30,85 @@ T_EDGE = 5e-9                # 10-90 % at ss_cold, a quarter of the 20 ns limit
 W_MIN, L_N, L_P = 0.42, 0.15, 0.25
 W_STARVE, L_STARVE = 0.6, 20  # longest bin; W < 0.55 at L = 20 fails the ss model check
 L_RESTORE = 1                 # weak restore pull-down
-DRIVER_NAMES = {"p1": ("Md5", "Md6"), "p1b": ("Md7", "Md8"), "p1a": ("Me5", "Me6"),
-                "p1ab": ("Me7", "Me8"), "p2": ("Mf5", "Mf6"), "p2b": ("Mf7", "Mf8")}  # (pfet, nfet)
+L_SCHMITT, L_HYSTERESIS = 2, 4
+SIDE_DELAY = 5.7              # C_d, derived in main from T_RAMP
+W_DRIVER_N, W_DRIVER_P = W_MIN, 1.68  # derived in main from T_EDGE and I_p = I_n
+DRIVER_NAMES = {"p1": ("XMd5", "XMd6"), "p1b": ("XMd7", "XMd8"), "p1a": ("XMe5", "XMe6"),
+                "p1ab": ("XMe7", "XMe8"), "p2": ("XMf5", "XMf6"), "p2b": ("XMf7", "XMf8")}  # (pfet, nfet)
+
+# DEVICES: cell, instance, model, W, L, nf, reason (on the first of a group)
+DEVICES = [
+    ("clkgen", "XMst1", PFET, W_MIN, L_SCHMITT, 1, "L=2: slow-edge crowbar"),
+    ("clkgen", "XMst2", PFET, W_MIN, L_SCHMITT, 1, ""),
+    ("clkgen", "XMst3", PFET, W_MIN, L_HYSTERESIS, 1, "weak feedback, hysteresis"),
+    ("clkgen", "XMst4", NFET, W_MIN, L_SCHMITT, 1, ""),
+    ("clkgen", "XMst5", NFET, W_MIN, L_SCHMITT, 1, ""),
+    ("clkgen", "XMst6", NFET, W_MIN, L_HYSTERESIS, 1, ""),
+    ("clkgen", "XMck1", PFET, W_MIN, L_P, 1, "logic: minimum, pfet L=0.25 for leakage"),
+    ("clkgen", "XMck2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMa1", PFET, W_MIN, L_P, 1, "fast reset"),
+    ("clkgen", "XMa2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMa3", NFET, W_STARVE, L_STARVE, 1, "4.2 uA starve"),
+    ("clkgen", "XCa", NFET, SIDE_DELAY, SIDE_DELAY, 1, "250 fF: 61 ns ramp"),
+    ("clkgen", "XMa4", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMa5", NFET, W_MIN, L_RESTORE, 1, "weak: V_M 0.79 V, crowbar"),
+    ("clkgen", "XMa6", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMa7", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMb1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMb2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMb3", NFET, W_STARVE, L_STARVE, 1, ""),
+    ("clkgen", "XCb", NFET, SIDE_DELAY, SIDE_DELAY, 1, ""),
+    ("clkgen", "XMb4", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMb5", NFET, W_MIN, L_RESTORE, 1, ""),
+    ("clkgen", "XMc1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMc2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMc3", NFET, W_STARVE, L_STARVE, 1, ""),
+    ("clkgen", "XCc", NFET, SIDE_DELAY, SIDE_DELAY, 1, ""),
+    ("clkgen", "XMc4", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMc5", NFET, W_MIN, L_RESTORE, 1, ""),
+    ("clkgen", "XMn1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMn2", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMn3", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMn4", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMn5", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMn6", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMn7", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMn8", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMn9", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMn10", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMn11", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMn12", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMg1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMg2", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMg3", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMg4", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMg5", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMg6", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMd1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMd2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMd3", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMd4", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMd5", PFET, W_DRIVER_P, L_P, 1, "I_p ~ I_n"),
+    ("clkgen", "XMd6", NFET, W_DRIVER_N, L_N, 1, "0.8 ns into 67 fF"),
+    ("clkgen", "XMd7", PFET, W_DRIVER_P, L_P, 1, ""),
+    ("clkgen", "XMd8", NFET, W_DRIVER_N, L_N, 1, ""),
+    ("clkgen", "XMe1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMe2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMe3", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMe4", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMe5", PFET, W_DRIVER_P, L_P, 1, ""),
+    ("clkgen", "XMe6", NFET, W_DRIVER_N, L_N, 1, "0.5 ns into 37 fF"),
+    ("clkgen", "XMe7", PFET, W_DRIVER_P, L_P, 1, ""),
+    ("clkgen", "XMe8", NFET, W_DRIVER_N, L_N, 1, ""),
+    ("clkgen", "XMf1", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMf2", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMf3", PFET, W_MIN, L_P, 1, ""),
+    ("clkgen", "XMf4", NFET, W_MIN, L_N, 1, ""),
+    ("clkgen", "XMf5", PFET, W_DRIVER_P, L_P, 1, ""),
+    ("clkgen", "XMf6", NFET, W_DRIVER_N, L_N, 1, ""),
+    ("clkgen", "XMf7", PFET, W_DRIVER_P, L_P, 1, ""),
+    ("clkgen", "XMf8", NFET, W_DRIVER_N, L_N, 1, ""),
+]
 
 
 def mos(name, d, g, s, b, model, w, l):
@@ -78,20 +156,27 @@ def ramp(c_d, d):
     return c_d * sum((v2 - v1) * 0.5 * (1 / i1 + 1 / i2) for (v1, i1), (v2, i2) in zip(pts, pts[1:]))
 
 
-def cell_devices():
-    """{name: (gate net, model, W, L)} of every MOS in the cell (comments after $ dropped)."""
+def cell_gates():
+    """{name: gate net} of every MOS in the cell."""
     out = {}
     for line in CELL.read_text().splitlines():
         f = line.split(" $")[0].split()
         if f and f[0][:2] in ("XM", "XC"):
-            size = dict(kv.split("=") for kv in f[6:])
-            out[f[0]] = (f[2], f[5], float(size["W"]), float(size["L"]))
+            out[f[0]] = f[2]
     if not out:
         raise RuntimeError(f"no devices in {CELL}")
     return out
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--devices", action="store_true",
+                        help="list cell, instance, model, W, L and nf of every device, one a line")
+    if parser.parse_args().devices:
+        for cell, name, model, width, length, fingers, _ in DEVICES:
+            print(f"{cell} {name} {model} {width:g} {length:g} {fingers}")
+        return 0
+
     dd = {c: device_data(c) for c in CORNERS}
     tt, ss, ff = dd["tt"], dd["ss_cold"], dd["ff_hot"]
 
@@ -117,36 +202,32 @@ def main():
               f"edge {edge * 1e9:.1f} ns at ss_cold (I_n/I_p = {tt['i_n'] / tt['i_p']:.2f} at tt)")
 
     # SUPPLY: I = f vdd sum(C) over switched nodes; leakage from the off pfets at ff_hot
-    devs = cell_devices()
-    c_gates = sum(w * l for g, _, w, l in devs.values() if g not in ("vdd", "vss")) * tt["cox"]
-    c_sw = sum(LOADS.values()) + C_WIRE * (len(LOADS) + 1) + c_gates + 1e-15 * len(devs)
+    gates = cell_gates()
+    c_gates = sum(w * l for _, name, _, w, l, _, _ in DEVICES if gates[name] not in ("vdd", "vss")) * tt["cox"]
+    c_sw = sum(LOADS.values()) + C_WIRE * (len(LOADS) + 1) + c_gates + 1e-15 * len(DEVICES)
     print(f"supply at tt: I = f vdd C = {F_CLK * tt['vdd'] * c_sw * 1e9:.0f} nA for "
           f"{c_sw * 1e15:.0f} fF switched (gates {c_gates * 1e15:.0f} fF, ~1 fF drain per device); "
           f"limit 250 nA")
-    n_p = sum(1 for _, m, _, _ in devs.values() if m == PFET)
+    n_p = sum(1 for _, _, model, _, _, _, _ in DEVICES if model == PFET)
     print(f"leakage at ff_hot, {n_p} pfets: {n_p * ff['off15'] * 1e9:.1f} nA at L=0.15, "
           f"{n_p * ff['off25'] * 1e9:.2f} nA at L=0.25")
 
-    # DEVICE TABLE, checked against the netlist
-    table = {"Mst1 Mst2 Mst4 Mst5": (W_MIN, 2), "Mst3 Mst6": (W_MIN, 4),
-             "Ma3 Mb3 Mc3": (W_STARVE, L_STARVE), "Ca Cb Cc": (side, side),
-             "Ma5 Mb5 Mc5": (W_MIN, L_RESTORE)}
+    # DEVICE TABLE, with the derived sizes checked against it
+    derived = {name: (side, side) for name in ("XCa", "XCb", "XCc")}
     for net, (p_name, n_name) in DRIVER_NAMES.items():
-        table[n_name] = (drivers[net][0], L_N)
-        table[p_name] = (drivers[net][1], L_P)
-    sized = {n for names in table for n in names.split()}
+        derived[n_name] = (drivers[net][0], L_N)
+        derived[p_name] = (drivers[net][1], L_P)
     print("device table (W/L um):")
     bad = 0
-    for name, (g, model, w, l) in devs.items():
-        key = name[1:]
-        want = next((v for k, v in table.items() if key in k.split()), None)
-        if want is None:
-            want = (W_MIN, L_P if model == PFET else L_N)       # logic: minimum, pfet L for leakage
+    for _, name, model, w, l, _, reason in DEVICES:
+        want = derived.get(name, (w, l))
         ok = abs(w - want[0]) < 1e-6 and abs(l - want[1]) < 1e-6
         bad += not ok
-        print(f"  {name:7s} {'pfet' if model == PFET else 'nfet'} {want[0]:5.2f}/{want[1]:<5g}"
-              f"{'' if ok else f'  netlist {w}/{l}'}{'  (sized)' if key in sized else ''}")
-    print(f"netlist check: {'all sizes match' if not bad else f'{bad} sizes differ'}")
+        line = (f"  {name:7s} {'pfet' if model == PFET else 'nfet'} {w:5.2f}/{l:<5g}"
+                f"{'  (derived)' if name in derived else '           '} {reason}"
+                f"{'' if ok else f'  derived {want[0]}/{want[1]}'}")
+        print(line.rstrip())
+    print(f"table check: {'derived sizes match' if not bad else f'{bad} derived sizes differ'}")
     return 1 if bad else 0
 
 

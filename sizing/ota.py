@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """OTA and bias sizing sheet from the gm/ID tables (make gmid first)."""
 
+import argparse
 import math
 import pathlib
 import sys
@@ -26,6 +27,97 @@ SWING = 0.3  # input window needed each side of vcm: 0.25 V plus 50 mV
 VDSAT_WEAK = 0.1  # about 4 kT/q
 GAMMA = 0.45  # nfet body-effect coefficient, V^0.5 (estimate; the tables are at VSB = 0)
 PHI2 = 0.8  # 2 phi_F, V
+
+# DEVICES: cell, instance, model, W, L (resistors: l), nf, reason (on the first of a group)
+DEVICES = [
+    ("ota", "XMA1", "nfet_01v8_lvt", 20, 0.5, 2,
+     "weak inversion at 5 nA/um; lowest VGS for the lower window edge"),
+    ("ota", "XMA2", "nfet_01v8_lvt", 20, 0.5, 2, ""),
+    ("ota", "XMB1", "nfet_01v8_lvt", 20, 0.5, 2, ""),
+    ("ota", "XMB2", "nfet_01v8_lvt", 20, 0.5, 2, ""),
+    ("ota", "XRD1", "res_high_po_0p35", 0.35, 208, 1, "200k degeneration: peak class AB current of a few uA"),
+    ("ota", "XRD2", "res_high_po_0p35", 0.35, 208, 1, ""),
+    ("ota", "XRD3", "res_high_po_0p35", 0.35, 208, 1, ""),
+    ("ota", "XRD4", "res_high_po_0p35", 0.35, 208, 1, ""),
+    ("ota", "XMC1", "nfet_01v8", 2, 2, 2, "2 IB1; VGS1C + VGS1D set the upper edge and node C"),
+    ("ota", "XMC2", "nfet_01v8", 2, 2, 2, ""),
+    ("ota", "XMD1", "nfet_01v8", 1, 4, 1, "level shifter at IB2"),
+    ("ota", "XMD2", "nfet_01v8", 1, 4, 1, ""),
+    ("ota", "XIB1A", "pfet_01v8", 2, 4, 2, "IB1 mirror of bias XMP1, same fingers"),
+    ("ota", "XIB1B", "pfet_01v8", 2, 4, 2, ""),
+    ("ota", "XIB2A", "nfet_01v8", 1, 8, 1, "IB2 mirror of bias XMN1"),
+    ("ota", "XIB2B", "nfet_01v8", 1, 8, 1, ""),
+    ("ota", "XCC1", "cap_mim_m3_1", 7, 7, 1, "100 fF: FVF loop crossover near 2 MHz, 60 deg"),
+    ("ota", "XCC2", "cap_mim_m3_1", 7, 7, 1, ""),
+    ("ota", "XM31", "pfet_01v8_lvt", 5, 2, 10, "10 units of 0.5/2; lvt keeps X above node A"),
+    ("ota", "XM32", "pfet_01v8_lvt", 5, 2, 10, ""),
+    ("ota", "XR1", "res_high_po_0p35", 0.35, 260.4, 1,
+     "250k: no step overshoot with the drawn X/Y wiring; L about 0.2 at code 7"),
+    ("ota", "XR2", "res_high_po_0p35", 0.35, 260.4, 1, ""),
+    ("ota", "XM5A1", "pfet_01v8_lvt", 0.5, 2, 1, "1, 2, 4 units: alpha = 0.1 code"),
+    ("ota", "XM5A2", "pfet_01v8_lvt", 0.5, 2, 1, ""),
+    ("ota", "XM5B1", "pfet_01v8_lvt", 1, 2, 2, ""),
+    ("ota", "XM5B2", "pfet_01v8_lvt", 1, 2, 2, ""),
+    ("ota", "XM5C1", "pfet_01v8_lvt", 2, 2, 4, ""),
+    ("ota", "XM5C2", "pfet_01v8_lvt", 2, 2, 4, ""),
+    ("ota", "XM41", "pfet_01v8_lvt", 10, 2, 20, "20 units + 2, 4, 8: I4 = 2 IB1 at every code"),
+    ("ota", "XM42", "pfet_01v8_lvt", 10, 2, 20, ""),
+    ("ota", "XM4A1", "pfet_01v8_lvt", 1, 2, 2, ""),
+    ("ota", "XM4A2", "pfet_01v8_lvt", 1, 2, 2, ""),
+    ("ota", "XM4B1", "pfet_01v8_lvt", 2, 2, 4, ""),
+    ("ota", "XM4B2", "pfet_01v8_lvt", 2, 2, 4, ""),
+    ("ota", "XM4C1", "pfet_01v8_lvt", 4, 2, 8, ""),
+    ("ota", "XM4C2", "pfet_01v8_lvt", 4, 2, 8, ""),
+    ("ota", "XS5A1", "pfet_01v8", 1, 0.15, 1, "trim source switch: under 1 mV drop"),
+    ("ota", "XS5A2", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS5B1", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS5B2", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS5C1", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS5C2", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS4A1", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS4A2", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS4B1", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS4B2", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS4C1", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XS4C2", "pfet_01v8", 1, 0.15, 1, ""),
+    ("ota", "XMCP1", "pfet_01v8_lvt", 8, 0.5, 2, "weak-inversion cascode"),
+    ("ota", "XMCP2", "pfet_01v8_lvt", 8, 0.5, 2, ""),
+    ("ota", "XM61", "nfet_01v8", 1, 2, 1, "half of M1C: IB1"),
+    ("ota", "XM62", "nfet_01v8", 1, 2, 1, ""),
+    ("ota", "XM71", "nfet_01v8", 2, 4, 2, "I4 - I6 = IB1; bias XMN3 is half of it"),
+    ("ota", "XM72", "nfet_01v8", 2, 4, 2, ""),
+    ("ota", "XMCN1", "nfet_01v8_lvt", 12, 0.5, 4, "weak-inversion cascode"),
+    ("ota", "XMCN2", "nfet_01v8_lvt", 12, 0.5, 4, ""),
+    ("ota", "XMBP", "pfet_01v8", 1, 4, 1, "cascode bias at 50 nA: half of XIB1A"),
+    ("ota", "XMBN", "nfet_01v8", 0.5, 8, 1, "cascode bias at 50 nA: half of XIB2A"),
+    ("ota", "XMDN", "nfet_01v8_lvt", 0.42, 16, 1, "VGS above the cascode's by about 0.25 V"),
+    ("ota", "XMDP", "pfet_01v8_lvt", 0.42, 8, 1, "VSG above the cascode's by about 0.25 V"),
+    ("ota", "XSUP", "pfet_01v8", 0.42, 8, 1, "start-up detector load, about 10 nA"),
+    ("ota", "XSU1", "nfet_01v8", 0.42, 2, 1, "10 nA near 0.55 V"),
+    ("ota", "XSU2", "nfet_01v8", 0.42, 2, 1, ""),
+    ("ota", "XSUIP", "pfet_01v8", 0.42, 0.15, 1, "start-up inverter"),
+    ("ota", "XSUIN", "nfet_01v8", 0.42, 0.15, 1, ""),
+    ("ota", "XSUP1", "pfet_01v8", 1, 0.5, 1, "overpowers M6 with D high"),
+    ("ota", "XSUP2", "pfet_01v8", 1, 0.5, 1, ""),
+    ("ota", "XTI0P", "pfet_01v8", 0.42, 0.15, 1, "trim inverters, static"),
+    ("ota", "XTI0N", "nfet_01v8", 0.42, 0.15, 1, ""),
+    ("ota", "XTI1P", "pfet_01v8", 0.42, 0.15, 1, ""),
+    ("ota", "XTI1N", "nfet_01v8", 0.42, 0.15, 1, ""),
+    ("ota", "XTI2P", "pfet_01v8", 0.42, 0.15, 1, ""),
+    ("ota", "XTI2N", "nfet_01v8", 0.42, 0.15, 1, ""),
+    ("bias", "XMN1", "nfet_01v8", 1, 8, 1, "reference diode and its copy"),
+    ("bias", "XMN2", "nfet_01v8", 1, 8, 1, ""),
+    ("bias", "XMP1", "pfet_01v8", 2, 4, 2, "PMOS diode at 100 nA"),
+    ("bias", "XMP2", "pfet_01v8", 1, 4, 1, "CMFB replica at 50 nA"),
+    ("bias", "XMN3", "nfet_01v8", 1, 4, 1, ""),
+    ("bias", "XRF", "res_high_po_0p35", 0.35, 100, 1, "100k with CF: filters the reference pin's noise"),
+    ("bias", "XCF", "cap_mim_m3_1", 10, 10, 1, "200 fF"),
+]
+
+
+def size(instance):
+    """(W, L) of an OTA or bias instance from the table."""
+    return next((w, l) for _, name, _, w, l, _, _ in DEVICES if name == instance)
 
 
 def gm_id_at(flavour, corner, length, id_per_w):
@@ -56,9 +148,10 @@ def body(vsb):
 def window(corner):
     """Input window edges as offsets from vcm (paper's FVF limits, NMOS version)."""
     vdd = VDD[corner]
-    vgs1b = vgs("nfet_01v8_lvt", corner, 0.5, IB1, 20) + IB1 * R_DEG
-    vgs1c = vgs("nfet_01v8", corner, 2, 2 * IB1, 2)
-    vgs1d = vgs("nfet_01v8", corner, 4, IB2, 1) + body(vgs1c)  # M1D's source sits at VGS1C
+    (w1b, l1b), (w1c, l1c), (w1d, l1d) = size("XMB1"), size("XMC1"), size("XMD1")
+    vgs1b = vgs("nfet_01v8_lvt", corner, l1b, IB1, w1b) + IB1 * R_DEG
+    vgs1c = vgs("nfet_01v8", corner, l1c, 2 * IB1, w1c)
+    vgs1d = vgs("nfet_01v8", corner, l1d, IB2, w1d) + body(vgs1c)  # M1D's source sits at VGS1C
     vcm = vdd / 2
     low = vgs1b + body(VDSAT_WEAK) + VDSAT_WEAK  # M1C saturated, node A at VDsat
     node_c = vgs1c + vgs1d
@@ -68,13 +161,14 @@ def window(corner):
 
 def small_signal(corner, code):
     ut = 1.380649e-23 * TEMP_K[corner] / 1.602176634e-19
-    gm1a = IB1 * gm_id_at("nfet_01v8_lvt", corner, 0.5, IB1 / 20)
+    (w1a, l1a), (w5, l5), (w4, l4) = size("XMA1"), size("XM5A1"), size("XM41")  # M5: one unit per code
+    gm1a = IB1 * gm_id_at("nfet_01v8_lvt", corner, l1a, IB1 / w1a)
     gm1a_eff = gm1a / (1 + gm1a * R_DEG)
     alpha = 0.1 * code
     i5 = IB1 * alpha / (1 + alpha)
-    gm5 = i5 * gm_id_at("pfet_01v8_lvt", corner, 2, i5 / max(alpha * 5, 1e-9)) if code else 0.0
+    gm5 = i5 * gm_id_at("pfet_01v8_lvt", corner, l5, i5 / max(code * w5, 1e-9)) if code else 0.0
     loop = gm5 * R_LCMFB  # upper bound: r_eq at X left out
-    gm4 = 2 * IB1 * gm_id_at("pfet_01v8_lvt", corner, 2, 2 * IB1 / (10 * (1 + alpha)))
+    gm4 = 2 * IB1 * gm_id_at("pfet_01v8_lvt", corner, l4, 2 * IB1 / (w4 * (1 + alpha)))
     r_xy = R_LCMFB / (1 - loop)
     transconductance = 2 * gm1a_eff * gm4 * r_xy
     gbw = transconductance / (2 * math.pi * C_LOAD)
@@ -82,29 +176,15 @@ def small_signal(corner, code):
             "tau": 1 / (2 * math.pi * BETA * gbw)}
 
 
-DEVICES = [
-    ("XMA1/2, XMB1/2", "nfet_01v8_lvt", 20, 0.5, "weak inversion at 5 nA/um; lowest VGS for the lower window edge"),
-    ("XRD1..4", "res_high_po_0p35", 0.35, 208, "200k degeneration: peak class AB current of a few uA"),
-    ("XMC1/2", "nfet_01v8", 2, 2, "2 IB1; VGS1C + VGS1D set the upper edge and node C"),
-    ("XMD1/2", "nfet_01v8", 1, 4, "level shifter at IB2"),
-    ("XIB1A/B", "pfet_01v8", 2, 4, "IB1 mirror of bias XMP1, same fingers"),
-    ("XIB2A/B", "nfet_01v8", 1, 8, "IB2 mirror of bias XMN1"),
-    ("XCC1/2", "cap_mim_m3_1", 7, 7, "100 fF: FVF loop crossover near 2 MHz, 60 deg"),
-    ("XM31/32", "pfet_01v8_lvt", 5, 2, "10 units of 0.5/2; lvt keeps X above node A"),
-    ("XR1/2", "res_high_po_0p35", 0.35, 260.4, "250k: no step overshoot with the drawn X/Y wiring; L about 0.2 at code 7"),
-    ("XM5*", "pfet_01v8_lvt", 0.5, 2, "1, 2, 4 units: alpha = 0.1 code"),
-    ("XM41/42 + XM4*", "pfet_01v8_lvt", 10, 2, "20 units + 2, 4, 8: I4 = 2 IB1 at every code"),
-    ("XMCP1/2", "pfet_01v8_lvt", 8, 0.5, "weak-inversion cascode"),
-    ("XM61/62", "nfet_01v8", 1, 2, "half of M1C: IB1"),
-    ("XM71/72", "nfet_01v8", 2, 4, "I4 - I6 = IB1; bias XMN3 is half of it"),
-    ("XMCN1/2", "nfet_01v8_lvt", 12, 0.5, "weak-inversion cascode"),
-    ("bias XMN1/XMN2", "nfet_01v8", 1, 8, "reference diode and its copy"),
-    ("bias XMP1", "pfet_01v8", 2, 4, "PMOS diode at 100 nA"),
-    ("bias XMP2, XMN3", "pfet/nfet_01v8", 1, 4, "CMFB replica at 50 nA"),
-]
-
-
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--devices", action="store_true",
+                        help="list cell, instance, model, W, L and nf of every device, one a line")
+    if parser.parse_args().devices:
+        for cell, name, model, width, length, fingers, _ in DEVICES:
+            print(f"{cell} {name} sky130_fd_pr__{model} {width:g} {length:g} {fingers}")
+        return
+
     print("INPUT WINDOW (offsets from vcm, V; needed -0.30 .. +0.30; node C headroom to vdd)")
     for corner in CORNERS:
         low, high, headroom = window(corner)
@@ -123,8 +203,8 @@ def main():
     print(f"  OTA {ota * 1e6:.2f} uA (budget 1.8), bias {bias * 1e6:.2f} uA with iref (budget 0.35)")
 
     print("\nDEVICES (W/L in um)")
-    for name, model, width, length, reason in DEVICES:
-        print(f"  {name:18s} {model:18s} {width:>5g}/{length:<5g} {reason}")
+    for cell, name, model, width, length, fingers, reason in DEVICES:
+        print(f"  {cell:4s} {name:6s} {model:18s} {width:>5g}/{length:<5g} nf={fingers:<2d} {reason}".rstrip())
 
 
 if __name__ == "__main__":

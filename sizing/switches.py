@@ -23,6 +23,7 @@ W_MIN = 0.42                  # nfet_01v8_lvt and pfet_01v8_lvt
 W_GRID = 0.25
 L_N = 0.15
 L_P = 0.35
+WIDTH = {"s1": 1.0, "s1a": W_MIN, "s2": W_MIN}  # drawn; main derives them again from the Ron sweep
 
 # CAPACITORS
 CH = 2e-12
@@ -111,10 +112,85 @@ def bottom_plate(side):
     return MET3_AREA * plate**2 + MET3_FRINGE * 4 * plate
 
 
+# DEVICES: cell, instance, model, W, L, nf, reason (on the first of a group)
+NLVT, PLVT, MIM = "nfet_01v8_lvt", "pfet_01v8_lvt", "cap_mim_m3_1"
+CH_SIDE = mim_side(CH / CH_UNITS)
+CMFB_SIDE = mim_side(CMFB_UNIT)
+DEVICES = [
+    ("sampler", "XCHp1", MIM, CH_SIDE, CH_SIDE, 1, "0.5 pF unit, 4 units = 2 pF"),
+    ("sampler", "XCHp2", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XCHp3", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XCHp4", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XCHn1", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XCHn2", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XCHn3", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XCHn4", MIM, CH_SIDE, CH_SIDE, 1, ""),
+    ("sampler", "XS1pn", NLVT, WIDTH["s1"], L_N, 1, "Ron 20k worst at ss_cold, budget 50k"),
+    ("sampler", "XS1pp", PLVT, WIDTH["s1"], L_P, 1, "carries the top of the range"),
+    ("sampler", "XS1nn", NLVT, WIDTH["s1"], L_N, 1, ""),
+    ("sampler", "XS1np", PLVT, WIDTH["s1"], L_P, 1, ""),
+    ("sampler", "XS2pn", NLVT, WIDTH["s2"], L_N, 1, "minimum, Ron 59k at ss_cold, budget 300k"),
+    ("sampler", "XS2pp", PLVT, WIDTH["s2"], L_P, 1, ""),
+    ("sampler", "XS2nn", NLVT, WIDTH["s2"], L_N, 1, ""),
+    ("sampler", "XS2np", PLVT, WIDTH["s2"], L_P, 1, ""),
+    ("sampler", "XS1apn", NLVT, WIDTH["s1a"], L_N, 1, "Ron 59k at vcm, ss_cold, budget 130k"),
+    ("sampler", "XS1app", PLVT, WIDTH["s1a"], L_P, 1, "conducts most at vcm, ss_cold"),
+    ("sampler", "XS1ann", NLVT, WIDTH["s1a"], L_N, 1, ""),
+    ("sampler", "XS1anp", PLVT, WIDTH["s1a"], L_P, 1, ""),
+    ("cmfb", "XC4p1", MIM, CMFB_SIDE, CMFB_SIDE, 1, "125 fF unit, C4 = 2 units = 250 fF"),
+    ("cmfb", "XC4p2", MIM, CMFB_SIDE, CMFB_SIDE, 1, ""),
+    ("cmfb", "XC4n1", MIM, CMFB_SIDE, CMFB_SIDE, 1, ""),
+    ("cmfb", "XC4n2", MIM, CMFB_SIDE, CMFB_SIDE, 1, ""),
+    ("cmfb", "XC3ap", MIM, CMFB_SIDE, CMFB_SIDE, 1, "C3 = C4 / 2, one unit"),
+    ("cmfb", "XC3an", MIM, CMFB_SIDE, CMFB_SIDE, 1, ""),
+    ("cmfb", "XC3bp", MIM, CMFB_SIDE, CMFB_SIDE, 1, ""),
+    ("cmfb", "XC3bn", MIM, CMFB_SIDE, CMFB_SIDE, 1, ""),
+    ("cmfb", "XSOapn", NLVT, W_MIN, L_N, 1, "minimum, Ron 59k over vdd/2 +/- 0.25 V at ss_cold"),
+    ("cmfb", "XSOapp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSOann", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSOanp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSVapn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSVapp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSVann", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSVanp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSCapn", NLVT, W_MIN, L_N, 1, "minimum for the least charge on cmfb, Ron 9k near vbcm"),
+    ("cmfb", "XSCapp", PLVT, W_MIN, L_P, 1,
+     "off near vbcm; offsets the NMOS feedthrough, conducts if cmfb starts high"),
+    ("cmfb", "XSCann", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSCanp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSBapn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSBapp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSBann", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSBanp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSObpn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSObpp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSObnn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSObnp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSVbpn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSVbpp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSVbnn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSVbnp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSCbpn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSCbpp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSCbnn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSCbnp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSBbpn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSBbpp", PLVT, W_MIN, L_P, 1, ""),
+    ("cmfb", "XSBbnn", NLVT, W_MIN, L_N, 1, ""),
+    ("cmfb", "XSBbnp", PLVT, W_MIN, L_P, 1, ""),
+]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=str(ROOT / "build" / "sizing" / "switches"))
+    parser.add_argument("--devices", action="store_true",
+                        help="list cell, instance, model, W, L and nf of every device, one a line")
     args = parser.parse_args()
+    if args.devices:
+        for cell, name, model, width, length, fingers, _ in DEVICES:
+            print(f"{cell} {name} sky130_fd_pr__{model} {width:g} {length:g} {fingers}")
+        return
     workdir = pathlib.Path(args.workdir)
 
     # RON PER UM OF WIDTH
@@ -132,6 +208,9 @@ def main():
         width[name] = size_width(ron_unit, BUDGET[name])
         print(f"{name}: Ron(W=1) {ron_unit / 1e3:.1f} k over {vlo:.2f}..{vhi:.2f} V, "
               f"W >= {MARGIN * ron_unit / BUDGET[name]:.2f} um, chosen {width[name]:.2f} um")
+        if abs(width[name] - WIDTH[name]) > 1e-9:
+            raise SystemExit(f"{name}: the sweep chooses {width[name]:.2f} um, "
+                             f"the device table has {WIDTH[name]} um")
 
     # RON AT THE CHOSEN WIDTHS (narrow devices have a higher Vt than W/L scaling says)
     _, sized = sweep(sorted(set(width.values())), workdir / "sized")
