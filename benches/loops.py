@@ -1,13 +1,11 @@
 """Phase margins of the S/H's differential and CMFB loops, broken at the OTA's pins."""
 
-import os
-import pathlib
 import re
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from spicla import kit, loopgain  # noqa: E402
+import sh_bench as sh
+
+from spicla import kit, loopgain
 
 OTHER_CELLS = ("bias", "clkgen", "sampler", "cmfb")
 MISMATCH_CORNER = "ss_cold"  # strongest PPFB: coldest, high-resistance poly
@@ -19,14 +17,10 @@ CASES = (("hold_mid", 0, 0.0), ("hold_pfs", 0, 0.5), ("hold_nfs", 0, -0.5), ("re
 # Middlebrook's voltage and current injections: the differential loop between each summing node
 # and its OTA input, driven antiphase, and the CMFB loop at the OTA's cmfb pin.
 def circuit(code):
-    bits = [(code >> bit) & 1 for bit in range(3)]
     return f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 100n
-Vt0 t0 0 {{{bits[0]}*vdd}}
-Vt1 t1 0 {{{bits[1]}*vdd}}
-Vt2 t2 0 {{{bits[2]}*vdd}}
-Vck clk 0 dc 0
+{sh.trim_sources(code, ("t0", "t1", "t2"))}Vck clk 0 dc 0
 Vcm vcm 0 {{vdd/2}}
 Rip vcm inp 1k
 Rin vcm inn 1k
@@ -111,23 +105,20 @@ def loop_margins(work, name):
 
 def mismatch_at_code7(header, cells, run, vdd):
     """Fixed-seed mismatch at code 7: PPFB loop gain, loop margins and the full-scale step."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    sys.path.insert(0, str(sh.ROOT / "benches" / "blocks"))
     import ota_loops  # noqa: E402
-    import trimmed  # noqa: E402
 
-    levels = [0.0] * trimmed.WARMUP + [trimmed.FS, -trimmed.FS]
+    levels = [0.0] * sh.WARMUP + [sh.FS, -sh.FS]
     for seed in MISMATCH_SEEDS:
         seeded = mismatch_header(header, seed)
         work = run / f"mismatch{seed}"
-        kit.run_deck(ota_loops.deck(seeded, cells, 7, vdd), work / "ota")
+        kit.run_deck(ota_loops.deck(seeded, cells, 7), work / "ota")
         loop = ota_loops.analyse(work / "ota")["ppfb_loop_gain"]
         kit.run_deck(f"* loops, code 7, seed {seed}\n{seeded}{cells}{circuit(7)}{control(vdd)}", work)
         worst = min(loop_margins(work, name)[0][0] for name, _, _ in CASES)
-        sh_cells = cells + (ROOT / "cells" / "spicla_sh.spice").read_text()
-        kit.run_deck(trimmed.deck(seeded, sh_cells, levels, 7, False), work / "step")
-        record = trimmed.Record(work / "step", vdd)
-        overshoot = max(trimmed.step_overshoot(record, s) for s in record.judged(levels))
+        sh_cells = cells + (sh.ROOT / "cells" / "spicla_sh.spice").read_text()
+        record = sh.simulate(seeded, sh_cells, levels, 7, False, work / "step")
+        overshoot = max(sh.step_overshoot(record, s) for s in record.judged(levels))
         print(f"mismatch seed {seed}, code 7, {MISMATCH_CORNER}: L {loop:.3f}, "
               f"differential margin {worst:.1f} deg, step overshoot {overshoot:.2f} %")
         print(f"ppfb_loop_gain_mc = {loop:.4g}")
@@ -136,12 +127,9 @@ def mismatch_at_code7(header, cells, run, vdd):
 
 
 def main():
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    for cell in OTHER_CELLS:
-        cells += (ROOT / "cells" / f"{cell}.spice").read_text()
-    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env = sh.environment()
+    header, run, vdd = env.header, env.run, env.vdd
+    cells = sh.with_cells(env.ota, OTHER_CELLS)
 
     for code in range(8):
         work = run / f"code{code}"
@@ -158,7 +146,7 @@ def main():
             print(f"pm_cmfb_deg = {pm_cm:.4g}")
             print(f"crossover_diff_khz = {f_diff / 1e3:.4g}")
 
-    if os.environ["SIGNOFF_CORNER"] == MISMATCH_CORNER:
+    if env.corner == MISMATCH_CORNER:
         mismatch_at_code7(header, cells, run, vdd)
 
 

@@ -1,13 +1,13 @@
 """OTA block bench: PPFB loop gain L, FVF loop margin and open-loop gain at every trim code."""
 
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import sh_bench as sh  # noqa: E402
+
 from spicla import kit, loopgain, netlist  # noqa: E402
 
 LOAD = "5.5p"  # 5 pF bench load plus the CMFB sense capacitor
@@ -52,17 +52,13 @@ Ccm{name} cm{name} 0 1p
 """
 
 
-def deck(header, cells, code, vdd):
-    bits = [(code >> bit) & 1 for bit in range(3)]
+def deck(header, cells, code):
     text = header + cells + variants(cells) + f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {IREF}
 Xb vdd 0 iref vbn vbp vbcm bias
 Vcm vcm 0 {{vdd/2}}
-Vt0 t0 0 {bits[0] * vdd}
-Vt1 t1 0 {bits[1] * vdd}
-Vt2 t2 0 {bits[2] * vdd}
-"""
+{sh.trim_sources(code, ("t0", "t1", "t2"))}"""
     text += instance("a", "ota_m7")
     text += instance("p", "ota_ppfb", "g51 g52 xa xb", drive=0)
     text += "Lb51 xb g51 1e9\nLb52 xa g52 1e9\nCb51 g51 tp 1\nCb52 g52 tn 1\n"
@@ -112,15 +108,12 @@ def analyse(work):
 
 
 def main():
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    env = sh.environment()
     # the bias block is a fixture here: the command's netlist carries the OTA alone
-    cells += (ROOT / "cells" / "bias.spice").read_text()
-    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = sh.with_cells(env.ota, ("bias",))
     for code in range(8):
-        work = run / f"code{code}"
-        log = kit.run_deck(deck(header, cells, code, vdd), work)
+        work = env.run / f"code{code}"
+        log = kit.run_deck(deck(env.header, cells, code), work)
         print(f"code = {code}")
         for name, value in kit.figures(log):
             if name in ("out_cm_err_mv", "m7_current_na"):

@@ -1,0 +1,160 @@
+"""Harness of the command benches: the sign-off environment, trim pins and the S/H transient."""
+
+import dataclasses
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from spicla import kit, measure, shrecord  # noqa: E402
+
+PERIOD_US = 50.0
+FS = 0.5  # full-scale differential peak, V
+TRIM_INPUTS = (-0.4, 0.4)
+RAMP = [round(-FS + k * 2 * FS / 15, 6) for k in range(16)]
+REVERSALS = [-FS, FS, -FS]  # consecutive full-scale reversals after the ramp ends at +FS
+WARMUP = 4
+SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
+SH_CELLS = ("bias", "clkgen", "sampler", "cmfb", "spicla_sh")
+TRIM_VDD, TRIM_TEMP = 1.8, 27
+
+
+# SIGN-OFF ENVIRONMENT
+
+@dataclasses.dataclass(frozen=True)
+class Environment:
+    header: str  # the corner's models, .temp and .param vdd
+    ota: str  # the OTA as signoff gives it (extracted when drawn)
+    run: pathlib.Path
+    corner: str
+    vdd: float
+    temp: float
+
+
+def environment():
+    return Environment(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                       pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                       pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def with_cells(ota, names):
+    """The OTA's netlist followed by the hand-written cells that the deck instantiates."""
+    return ota + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
+
+
+def trim_sources(code, nets=("trim0", "trim1", "trim2")):
+    """Static trim pins of one code, each tied to vss or to the supply."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return "".join(f"Vt{bit} {net} 0 {{{bits[bit]}*vdd}}\n" for bit, net in enumerate(nets))
+
+
+# WHOLE S/H TRANSIENT
+
+def stimulus(levels):
+    """PWL points of the differential input: each level is held through its sample phase."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        change = PERIOD_US * (k - 1) + 0.75 * PERIOD_US  # mid-hold of the previous sample
+        points += [(change, levels[k - 1]), (change + 0.01, levels[k])]
+    return "\n".join(f"+ {t:g}u {v:g}" for t, v in points)
+
+
+def deck(header, cells, levels, code, trim_conditions, title="trimmed bench"):
+    conditions = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if trim_conditions else ""
+    stop = PERIOD_US * len(levels) + 1
+    return f"""* {title}, code {code}
+{header}{conditions}{cells}
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 100n
+{trim_sources(code)}Vck ck 0 pulse(0 {{vdd}} 0 10n 10n 24.99u 50u)
+Rck ck clk 1k
+Vd vd 0 pwl(
+{stimulus(levels)} )
+Vcms cms 0 {{vdd/2}}
+Rcm cms vcm 1k
+Eip ips 0 vol='V(cms) + V(vd)/2'
+Ein ins 0 vol='V(cms) - V(vd)/2'
+Rip ips inp 1k
+Rin ins inn 1k
+Xdut vdd 0 inp inn outp outn vcm iref clk trim0 trim1 trim2 spicla_sh
+Clp outp 0 5p
+Cln outn 0 5p
+.ic v(xdut.cmfb)=0.55 v(outp)={{vdd/2}} v(outn)={{vdd/2}}
+.control
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2) v(xdut.sump) v(xdut.sumn) v(vcm)
+tran 10n {stop:g}u 0 50n
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+let sump = v(xdut.sump) - v(vcm)
+let sumn = v(xdut.sumn) - v(vcm)
+let outcm = (v(outp) + v(outn))/2 - v(vcm)
+set wr_singlescale
+wrdata wave.txt vin vout v(xdut.p1a) v(xdut.p2) sump sumn outcm
+.endc
+.end
+"""
+
+
+class Record:
+    def __init__(self, work, vdd):
+        wave, self.samples = shrecord.read(work / "wave.txt", vdd)
+        self.t = wave.scale
+        self.vout = wave.values[:, 1]
+        self.summing = wave.values[:, 4:6]  # summing nodes less vcm
+        self.out_cm = wave.values[:, 6]  # output common mode less vcm
+
+    def summing_excursion(self, after):
+        """Largest excursion of either summing node from vcm after time `after`."""
+        keep = self.t >= after
+        return float(abs(self.summing[keep]).max())
+
+    def judged(self, levels):
+        got = self.samples[WARMUP:]
+        if len(got) != len(levels) - WARMUP:
+            raise RuntimeError(f"{len(got)} samples after warm-up, {len(levels) - WARMUP} expected")
+        return got
+
+    def hold(self, sample):
+        return shrecord.hold_record(self.t, self.vout, sample)
+
+
+def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench"):
+    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title), work)
+    vdd = TRIM_VDD if trim_conditions else float(os.environ["SIGNOFF_VDD"])
+    return Record(work, vdd)
+
+
+def step_overshoot(record, sample):
+    t, v = record.hold(sample)
+    return measure.overshoot_pct(t, v, t[0], v_start=v[0], final=sample.held)
+
+
+def settle_time(record, sample):
+    """From the start of the hold phase (p2 rising) to within 0.1% FS of the held value."""
+    t, v = record.hold(sample)
+    return measure.settle_time(t, v, t[0], SETTLE_TOL, final=sample.held) + (t[0] - sample.t_hold)
+
+
+class Tester:
+    """The trim procedure's tester: one transient per code at 1.8 V and 27 C, run on first use."""
+
+    LEVELS = [0.0] * WARMUP + list(TRIM_INPUTS) + [FS, -FS]
+
+    def __init__(self, header, cells, run):
+        self.header, self.cells, self.run, self.records = header, cells, run, {}
+
+    def _record(self, code):
+        if code not in self.records:
+            self.records[code] = simulate(self.header, self.cells, self.LEVELS, code, True,
+                                          self.run / f"trim{code}")
+        return self.records[code].judged(self.LEVELS)
+
+    def held(self, code, vin):
+        index = TRIM_INPUTS.index(vin)
+        return self._record(code)[index].held
+
+    def overshoot(self, code):
+        steps = self._record(code)[len(TRIM_INPUTS):]
+        return max(step_overshoot(self.records[code], sample) for sample in steps)
