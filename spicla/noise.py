@@ -1,0 +1,528 @@
+"""Input-referred noise of the S/H: .noise in the hold configuration plus the sampled kT/C."""
+
+import dataclasses
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from spicla import kit
+from spicla.measure import _vector, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OTHER_CELLS = ("bias", "clkgen", "sampler", "cmfb")
+BLOCKS = {"xbias": "bias", "xclk": "clkgen", "xsh": "sampler", "xota": "ota", "xcm": "cmfb"}
+NOMINAL_CODE = 5
+CH = 2e-12  # hold capacitor per side, as drawn
+SAMPLINGS = 4  # two phases (p1, then p2 at the hold start) on two sides
+SAMPLE_RATE = 20e3
+BOLTZMANN = 1.380649e-23
+
+# Offset and slow noise stored on CH in reset are taken off again in hold, at most one period
+# (50 us) later, which removes the noise below about 3 kHz; the band starts lower to keep margin.
+F_LOW = 1e3
+F_HIGH = 1e9
+POINTS_PER_DECADE = 20
+TOP_DECADE_LIMIT = 0.01  # share of the noise power allowed in the last decade of the band
+INTEGRAL_AGREEMENT = 0.02  # own integral against ngspice's onoise_total
+OUT_DIFF_LIMIT = 0.01  # V, operating point at mid-scale
+OUT_CM_LIMIT = 0.1  # V from vcm
+
+# ngspice's integrated noise vectors (noise2): a device's total is onoise_total, then "." or "_",
+# then the device; its sources add ".id", ".1overf" (MOS) or "_thermal", "_1overf" (R)
+TOTAL = "onoise_total"
+POLY_ELEMENTS = ("rbody", "rhead")  # the kit's res_high_po is these two R elements
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class NoiseEstimate:
+    code: int
+    temp_c: float  # as ngspice ran it
+    band_hz: tuple  # integration band of the hold-phase noise
+    gain: float  # |v(outp,outn)| per volt held on CH, at the band's lower edge
+    f3db_hz: float  # closed-loop -3 dB of that gain
+    hold_out_vrms: float  # hold-phase output noise over the band
+    hold_in_vrms: float  # the same referred to the input
+    share_above_10x_f3db: float  # of hold_out power: the integral has converged
+    share_below_fs: float  # of hold_out power below the sample rate, which offset cancellation partly removes
+    ktc_vrms: float  # sampled kT/C, differential
+    total_vrms: float  # input-referred
+    resistor_share: float  # of hold_out power, res_high_po devices
+    resistor_shares: dict  # of hold_out power, by drawn resistor ('ota x1-z': its segments together)
+    block_shares: dict  # of hold_out power, by block (ota, bias, sampler, cmfb, clkgen)
+    contributors: tuple  # (device, description, share) largest first
+
+
+# DENSITY INTEGRALS
+
+
+def _band(freq, density):
+    freq = _vector(freq, "freq", 2)
+    density = _vector(density, "density", 2)
+    if freq.size != density.size:
+        raise ValueError(f"freq has {freq.size} points, density {density.size}")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be positive and increasing")
+    if np.any(density < 0):
+        raise ValueError("negative noise density")
+    return freq, density
+
+
+def _segments(freq, power):
+    """Power in each interval, the density a power law between points (exact for 1/f and f^-2)."""
+    f1, f2 = freq[:-1], freq[1:]
+    s1, s2 = power[:-1], power[1:]
+    out = (s1 + s2) / 2 * (f2 - f1)  # where a point is zero
+    both = (s1 > 0) & (s2 > 0)
+    f1, s1, ratio = f1[both], s1[both], np.log(f2[both] / f1[both])
+    grown = np.log(s2[both] / s1) / ratio + 1  # exponent of the power law, plus one
+    flat = np.abs(grown) < 1e-9  # 1/f: a logarithm
+    out[both] = np.where(flat, s1 * f1 * ratio,
+                         s1 * f1 / np.where(flat, 1.0, grown) * np.expm1(grown * ratio))
+    return out
+
+
+def integrate(freq, density, f_low=None, f_high=None):
+    """RMS of a noise density (per root hertz) over [f_low, f_high], the analysis points by default."""
+    freq, density = _band(freq, density)
+    f_low = freq[0] if f_low is None else float(f_low)
+    f_high = freq[-1] if f_high is None else float(f_high)
+    if not freq[0] <= f_low < f_high <= freq[-1]:
+        raise ValueError(f"band [{f_low:g}, {f_high:g}] outside the analysis [{freq[0]:g}, {freq[-1]:g}]")
+    grid = np.unique(np.concatenate((freq[(freq > f_low) & (freq < f_high)], [f_low, f_high])))
+    # power-law interpolation to the band edges
+    logs = np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-300)))
+    power = np.exp(2 * logs)
+    power[power < 1e-290] = 0.0
+    return float(math.sqrt(np.sum(_segments(grid, power))))
+
+
+def share_above(freq, density, f):
+    """Share of the noise power of the whole analysis that lies above f."""
+    freq, density = _band(freq, density)
+    total = integrate(freq, density) ** 2
+    if total <= 0:
+        raise ValueError("no noise in the analysis")
+    if f <= freq[0]:
+        return 1.0
+    if f >= freq[-1]:
+        return 0.0
+    return integrate(freq, density, f_low=f) ** 2 / total
+
+
+def sampled_ktc(temp_c, ch=CH, samplings=SAMPLINGS):
+    """RMS of the kT/C noise of `samplings` independent samplings on capacitors of ch."""
+    kelvin = float(temp_c) + 273.15
+    if kelvin <= 0 or ch <= 0 or samplings < 1:
+        raise ValueError(f"kT/C needs a positive temperature and capacitance ({temp_c} C, {ch} F)")
+    return math.sqrt(samplings * BOLTZMANN * kelvin / ch)
+
+
+def corner_frequency(freq, gain):
+    """First frequency where |gain| falls below its first point's over root two (log interpolated)."""
+    freq = _vector(freq, "freq", 2)
+    magnitude = np.abs(np.asarray(gain))
+    if magnitude.shape != freq.shape or not np.all(np.isfinite(magnitude)):
+        raise ValueError("gain: not a finite vector as long as freq")
+    if magnitude[0] <= 0:
+        raise ValueError("gain: zero at the first point")
+    edge = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < edge)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("gain never falls by 3 dB in the swept range")
+    k = below[0] - 1
+    fraction = (math.log(magnitude[k]) - math.log(edge)) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    return float(math.exp(math.log(freq[k]) + fraction * math.log(freq[k + 1] / freq[k])))
+
+
+# NGSPICE OUTPUT
+
+
+def read_raw(path):
+    """An ngspice ASCII raw file of real vectors: {name: array}, names without v( )."""
+    path = pathlib.Path(path)
+    lines = path.read_text().splitlines()
+    fields = {}
+    for number, line in enumerate(lines):
+        if line.strip() in ("Variables:", "Values:"):
+            fields[line.strip()] = number
+        elif ":" in line and "Variables:" not in fields:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start, values = fields["Variables:"], fields["Values:"]
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: not an ngspice raw file") from None
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {fields.get('Flags')!r}, real vectors expected")
+    if count < 1 or points < 1 or values != start + count + 1:
+        raise ValueError(f"{path}: {values - start - 1} variable lines for {count} variables")
+    names = []
+    for k, line in enumerate(lines[start + 1:values]):
+        parts = line.split()
+        if len(parts) < 2 or parts[0] != str(k):
+            raise ValueError(f"{path}:{start + k + 2}: garbled variable line")
+        names.append(re.sub(r"^v\((.*)\)$", r"\1", parts[1]))
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a variable is listed twice")
+    tokens = " ".join(lines[values + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
+    table = np.empty((points, count))
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise ValueError(f"{path}: point {point} is numbered {row[0]!r}")
+        try:
+            table[point] = [float(token) for token in row[1:]]
+        except ValueError:
+            raise ValueError(f"{path}: point {point} has a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def device_totals(vectors, tolerance=1e-3):
+    """Integrated output noise of each device from ngspice's noise2 vectors, in V rms.
+
+    A name is a device when no shorter name is it less a source suffix. The devices' powers must
+    add up to onoise_total, or the names were misread.
+    """
+    if TOTAL not in vectors:
+        raise ValueError(f"no {TOTAL} among the noise vectors")
+    total = float(np.asarray(vectors[TOTAL]).ravel()[0])
+    if not math.isfinite(total) or total <= 0:
+        raise ValueError(f"{TOTAL} = {total}")
+    parts = {}
+    for name, value in vectors.items():
+        if name.startswith(TOTAL) and len(name) > len(TOTAL):
+            if name[len(TOTAL)] not in "._":
+                raise ValueError(f"unexpected noise vector {name}")
+            parts[name[len(TOTAL) + 1:]] = float(np.asarray(value).ravel()[0])
+    devices = {name: value for name, value in parts.items()
+               if not any(name[len(other)] in "._" for other in parts
+                          if len(other) < len(name) and name.startswith(other))}
+    if not devices:
+        raise ValueError("no device noise vectors")
+    power = sum(value ** 2 for value in devices.values())
+    if abs(power - total ** 2) > tolerance * total ** 2:
+        raise ValueError(f"device powers add up to {power:.4g} V^2, {TOTAL}^2 is {total ** 2:.4g} V^2")
+    return devices
+
+
+def is_poly_resistor(device):
+    """A res_high_po body or head, by the kit's element names (r.<path>.rbody)."""
+    return device.startswith("r.") and device.rsplit(".", 1)[-1] in POLY_ELEMENTS
+
+
+def shares(devices):
+    """Share of the total noise power of each device, largest first (ties by name)."""
+    power = {name: value ** 2 for name, value in devices.items()}
+    total = sum(power.values())
+    if total <= 0:
+        raise ValueError("no noise power")
+    return sorted(((name, value / total) for name, value in power.items()), key=lambda item: (-item[1], item[0]))
+
+
+def resistor_share(devices):
+    return sum(share for name, share in shares(devices) if is_poly_resistor(name))
+
+
+def block_of(device):
+    """The S/H block a device path lies in (m.xota.x16.m... -> ota)."""
+    parts = device.split(".")
+    if len(parts) < 3 or parts[1] not in BLOCKS:
+        raise ValueError(f"{device}: not inside one of the S/H blocks")
+    return BLOCKS[parts[1]]
+
+
+def block_shares(devices):
+    out = {}
+    for name, share in shares(devices):
+        block = block_of(name)
+        out[block] = out.get(block, 0.0) + share
+    return out
+
+
+def _code(line):
+    """A netlist line without its inline comment."""
+    return re.split(r"\s\$", line, maxsplit=1)[0]
+
+
+def instances(cells):
+    """{(subcircuit, instance): 'model node node ...'} of every X line inside a subcircuit."""
+    out = {}
+    current = None
+    for line in cells.splitlines():
+        tokens = _code(line).split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            current = tokens[1].lower()
+        elif head == ".ends":
+            current = None
+        elif current and head.startswith("x"):
+            plain = [token for token in tokens[1:] if "=" not in token]
+            if len(plain) >= 2:
+                model = plain[-1].replace("sky130_fd_pr__", "")
+                out[(current, head)] = " ".join([model] + plain[:-1])
+    return out
+
+
+def resistor_ends(cells):
+    """{(subcircuit, instance): 'node-node'}: res_high_po segments joined into the resistors drawn.
+
+    Segments that share a node no other device touches (capacitors aside) are one resistor, named
+    by its two outer nodes; a schematic resistor is a segment of its own.
+    """
+    segments = {}
+    touched = {}
+    current = None
+    for line in cells.splitlines():
+        tokens = _code(line).split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            current = tokens[1].lower()
+            continue
+        if head == ".ends":
+            current = None
+            continue
+        if not current or head[0] in "*+.c":
+            continue
+        plain = [token.lower() for token in tokens[1:] if "=" not in token]
+        if head.startswith("x") and plain and "res_high_po" in plain[-1]:
+            segments[(current, head)] = plain[:2]
+        for node in plain[:-1] if head.startswith("x") else plain[:2]:
+            touched[(current, node)] = touched.get((current, node), 0) + 1
+
+    parent = {key: key for key in segments}
+
+    def root(key):
+        while parent[key] != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    by_node = {}
+    for key, nodes in segments.items():
+        for node in nodes:
+            by_node.setdefault((key[0], node), set()).add(key)
+
+    def inner(cell, node):
+        return len(by_node[(cell, node)]) == 2 and touched[(cell, node)] == 2
+
+    for (cell, node), keys in by_node.items():
+        if inner(cell, node):
+            first, second = sorted(keys)
+            parent[root(first)] = root(second)
+    ends = {}
+    for key, nodes in segments.items():
+        ends.setdefault(root(key), []).extend(node for node in nodes if not inner(key[0], node))
+    return {key: "-".join(sorted(ends.get(root(key), ["?"]))) for key in segments}
+
+
+def resistor_shares(devices, ends):
+    """Share of the noise power of each drawn res_high_po resistor, named 'block a-b'."""
+    out = {}
+    for name, share in shares(devices):
+        if is_poly_resistor(name):
+            parts = name.split(".")
+            block = block_of(name)
+            label = f"{block} {ends.get((block, parts[2]), parts[2])}"
+            out[label] = out.get(label, 0.0) + share
+    return dict(sorted(out.items(), key=lambda item: (-item[1], item[0])))
+
+
+def describe(device, table):
+    """The netlist line behind a device path: its model and nodes."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return ""
+    return table.get((BLOCKS.get(parts[1], ""), parts[2]), "")
+
+
+def analysis_temperature(log):
+    """The one temperature ngspice ran every analysis at, in C."""
+    temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)}
+    if len(temps) != 1:
+        raise ValueError(f"analysis temperatures in the log: {sorted(temps) or 'none'}")
+    return temps.pop()
+
+
+def check_solver(log):
+    solvers = set(re.findall(r"Using (.+?) as Direct Linear Solver", log))
+    if not solvers or any("SPARSE" not in solver for solver in solvers):
+        raise ValueError(f"solvers in the log: {sorted(solvers) or 'none'}; .noise needs Sparse, not KLU")
+
+
+def op_point(log):
+    values = {}
+    for name in ("out_diff_v", "out_cm_err_v", "sum_diff_v", "sum_cm_err_v"):
+        found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{name}: printed {len(found)} times in the log")
+        values[name] = float(found[0])
+    if abs(values["out_diff_v"]) > OUT_DIFF_LIMIT or abs(values["out_cm_err_v"]) > OUT_CM_LIMIT:
+        raise ValueError(f"operating point not at mid-scale: {values}")
+    return values
+
+
+# DECK
+
+
+# The clock is held low: hold (p2), S2 flips CH to the outputs, S1 and S1a are open. The
+# differential AC source sits in series with each flip path (sampler output pin to OTA output),
+# which is a change of the voltage held on CH: its gain is the S/H's signal gain.
+def circuit(code):
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return f"""
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 100n
+Vt0 t0 0 {{{bits[0]}*vdd}}
+Vt1 t1 0 {{{bits[1]}*vdd}}
+Vt2 t2 0 {{{bits[2]}*vdd}}
+Vck clk 0 dc 0
+Vcm vcm 0 {{vdd/2}}
+* source impedance of the driver: its noise is not the macro's
+Rip vcm inp 1k noisy=0
+Rin vcm inn 1k noisy=0
+Xbias vdd 0 iref vbn vbp vbcm bias
+Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b clkgen
+Xsh vdd 0 inp inn sump sumn fbp fbn p1 p1b p1a p1ab p2 p2b sampler
+Xota vdd 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 ota
+Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b cmfb
+Clp outp 0 5p
+Cln outn 0 5p
+
+* HELD-VOLTAGE SOURCE
+Vfp fbp outp dc 0 ac 0.5
+Vfn fbn outn dc 0 ac -0.5
+
+* DC PATHS FOR THE OPERATING POINT
+* Noiseless resistors. 10 GOhm on the summing nodes carries 1/(2 w R CH) = 0.4% of CH's current
+* at 1 kHz; 100 MOhm on cmfb keeps the simulator's leakage from moving the common mode, which
+* the differential output does not see.
+Esp esp 0 vol='V(vcm) + (V(outp) - V(outn))/2'
+Esn esn 0 vol='V(vcm) - (V(outp) - V(outn))/2'
+Rsp esp sump 1e10 noisy=0
+Rsn esn sumn 1e10 noisy=0
+Ecm ecm 0 vol='(V(outp) + V(outn))/2 - V(vcm) + V(vbcm)'
+Rcm ecm cmfb 1e8 noisy=0
+"""
+
+
+def control():
+    sweep = f"dec {POINTS_PER_DECADE} {F_LOW:g} {F_HIGH:g}"
+    return f""".option sparse
+.control
+set wr_singlescale
+set filetype=ascii
+op
+let out_diff_v = v(outp) - v(outn)
+let out_cm_err_v = (v(outp) + v(outn))/2 - v(vcm)
+let sum_diff_v = v(sump) - v(sumn)
+let sum_cm_err_v = (v(sump) + v(sumn))/2 - v(vcm)
+echo "out_diff_v = $&out_diff_v"
+echo "out_cm_err_v = $&out_cm_err_v"
+echo "sum_diff_v = $&sum_diff_v"
+echo "sum_cm_err_v = $&sum_cm_err_v"
+ac {sweep}
+let gain = v(outp) - v(outn)
+wrdata gain.txt gain
+noise v(outp,outn) vfp {sweep} 1
+setplot noise1
+wrdata density.txt onoise_spectrum
+setplot noise2
+write totals.raw
+.endc
+.end
+"""
+
+
+def cells(ota):
+    """The OTA's netlist (schematic or extracted) with the other blocks from cells/."""
+    return ota + "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in OTHER_CELLS)
+
+
+def deck(header, ota, code):
+    return f"* noise, hold, code {code}\n{header}{cells(ota)}{circuit(code)}{control()}"
+
+
+# ESTIMATE
+
+
+def estimate(header, ota, work, code=NOMINAL_CODE, ch=CH):
+    """Run the hold-phase .noise of the whole S/H in work and return the input-referred estimate.
+
+    header: the corner's model lines with .temp and .param vdd; ota: the OTA's netlist text.
+    """
+    if code not in range(8):
+        raise ValueError(f"not a trim code: {code!r}")
+    work = pathlib.Path(work)
+    text = deck(header, ota, code)
+    log = kit.run_deck(text, work)
+    try:
+        check_solver(log)
+        op_point(log)
+        temp_c = analysis_temperature(log)
+        freq, (gain,) = _read_ac(work / "gain.txt")
+        density = read_wrdata(work / "density.txt", singlescale=True)
+        devices = device_totals(read_raw(work / "totals.raw"))
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"noise run in {work}: {error}") from error
+    if np.any(density.scale != freq):
+        raise NoiseError(f"noise run in {work}: .noise and .ac frequencies differ")
+    onoise = density.values[:, 0]
+
+    hold_out = integrate(freq, onoise)
+    reported = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if abs(hold_out / reported - 1) > INTEGRAL_AGREEMENT:
+        raise NoiseError(f"integral {hold_out:.4g} V against ngspice's {reported:.4g} V")
+    if share_above(freq, onoise, F_HIGH / 10) > TOP_DECADE_LIMIT:
+        raise NoiseError(f"noise not converged by {F_HIGH:g} Hz")
+    bench = [name for name in devices if len(name.split(".")) < 3 or name.split(".")[1] not in BLOCKS]
+    if bench:
+        raise NoiseError(f"bench elements make noise: {bench}")
+    resistors = resistor_share(devices)
+    if resistors <= 0:
+        raise NoiseError("res_high_po devices make no noise: the kit's resistor model is silent")
+
+    magnitude = float(np.abs(gain[0]))
+    f3db = corner_frequency(freq, gain)
+    hold_in = hold_out / magnitude
+    ktc = sampled_ktc(temp_c, ch)
+    table = instances(text)
+    return NoiseEstimate(
+        code=code,
+        temp_c=temp_c,
+        band_hz=(float(freq[0]), float(freq[-1])),
+        gain=magnitude,
+        f3db_hz=f3db,
+        hold_out_vrms=hold_out,
+        hold_in_vrms=hold_in,
+        share_above_10x_f3db=share_above(freq, onoise, 10 * f3db),
+        share_below_fs=1 - share_above(freq, onoise, SAMPLE_RATE),
+        ktc_vrms=ktc,
+        total_vrms=math.hypot(hold_in, ktc),
+        resistor_share=resistors,
+        resistor_shares=resistor_shares(devices, resistor_ends(text)),
+        block_shares=block_shares(devices),
+        contributors=tuple((name, describe(name, table), share) for name, share in shares(devices)[:8]),
+    )
+
+
+def _read_ac(path):
+    wave = read_wrdata(path, singlescale=True)
+    if wave.values.shape[1] != 2:
+        raise ValueError(f"{path}: {wave.values.shape[1]} columns, a complex vector expected")
+    return wave.scale, [wave.values[:, 0] + 1j * wave.values[:, 1]]
