@@ -17,7 +17,7 @@ BLOCK_BENCHES := ota_loops switch_ron clk_timing
 # device probes (@m): on the schematic, whose operating point a C-only extraction keeps
 PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic model noise clean
 
 # MAIN JOB: the whole S/H at one corner (nominal devices), ramp and step, held samples, figures and a plot
 sim: layout
@@ -27,6 +27,13 @@ sim: layout
 
 # CI: unit tests, then the sign-off of every configuration, then the open items
 test: layout pytest signoff pending
+
+# MODEL AND NOISE at one corner: parameters from block runs, the model in Icarus, the noise estimate
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+noise: layout
+	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 # PYTHON PACKAGES from PyPI, in a venv of the checkout, made once
 venv: $(VENV)/.installed
