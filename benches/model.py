@@ -44,16 +44,21 @@ def main():
     cells = sh.with_cells(env.ota, sh.SH_CELLS)
 
     # TRIM SEARCH
-    result = trim.search(sh.Tester(env.header, cells, env.run), inputs=TRIM_INPUTS)
+    tester = sh.Tester(env.header, cells, env.run)
+    tester.prefetch(trim.CODES)
+    result = trim.search(tester, inputs=TRIM_INPUTS)
     code = result.code
     print(f"trim code {code}")
 
-    # BLOCK RUNS AT THE CORNER
-    levels = [0.0] * WARMUP + DC_POINTS
-    record = sh.simulate(env.header, cells, levels, code, False, env.run / "points", "model parameters")
-    samples = record.judged(levels)
-    transfer, dynamics = block_parameters(record, samples)
-    estimate = noise.estimate(env.header, env.ota, env.run / "noise", code=code)
+    # BLOCK RUNS AT THE CORNER, AND THE TRANSISTOR RAMP FOR AGREEMENT
+    points = [0.0] * WARMUP + DC_POINTS
+    ramp = [0.0] * WARMUP + RAMP + REVERSALS
+    record, estimate, transistor = sh.parallel(lambda run: run(), [
+        lambda: sh.simulate(env.header, cells, points, code, False, env.run / "points", "model parameters"),
+        lambda: noise.estimate(env.header, env.ota, env.run / "noise", code=code),
+        lambda: sh.simulate(env.header, cells, ramp, code, False, env.run / "ramp", "model agreement"),
+    ])
+    transfer, dynamics = block_parameters(record, record.judged(points))
     print(f"noise estimate from .noise (ngspice has no periodic noise analysis): "
           f"{estimate.total_vrms * 1e6:.1f} uV rms input-referred, of which kT/C {estimate.ktc_vrms * 1e6:.1f} uV")
 
@@ -76,10 +81,8 @@ def main():
 
     # AGREEMENT ON THE RAMP AND THE FULL-SCALE STEPS
     binary = model.compile_model(env.run / "icarus")
-    levels = [0.0] * WARMUP + RAMP + REVERSALS
-    transistor = sh.simulate(env.header, cells, levels, code, False, env.run / "ramp", "model agreement")
-    judged = transistor.judged(levels)
-    _, model_held = model.run_model(binary, path, env.run / "icarus", "ramp", code, env.vdd, levels=levels)
+    judged = transistor.judged(ramp)
+    _, model_held = model.run_model(binary, path, env.run / "icarus", "ramp", code, env.vdd, levels=ramp)
     model_held = model_held[WARMUP:]
     for sample, value in zip(judged, model_held):
         print(f"vin {sample.vin:+.5f} V: transistors {sample.held:+.6f} V, model {value:+.6f} V, "

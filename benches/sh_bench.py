@@ -1,5 +1,6 @@
 """Harness of the command benches: the sign-off environment, trim pins and the S/H transient."""
 
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -18,6 +19,9 @@ WARMUP = 4
 SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
 SH_CELLS = ("bias", "clkgen", "sampler", "cmfb", "spicla_sh")
 TRIM_VDD, TRIM_TEMP = 1.8, 27
+# ngspice runs of one bench at a time, each on one thread: the trim search's eight transients
+# are independent, and a fault reruns one corner alone with the other cores idle
+WORKERS = 4
 
 
 # SIGN-OFF ENVIRONMENT
@@ -48,6 +52,12 @@ def trim_sources(code, nets=("trim0", "trim1", "trim2")):
     """Static trim pins of one code, each tied to vss or to the supply."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     return "".join(f"Vt{bit} {net} 0 {{{bits[bit]}*vdd}}\n" for bit, net in enumerate(nets))
+
+
+def parallel(function, items):
+    """function over items on WORKERS threads (each runs its own ngspice), results in order."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(function, items))
 
 
 # WHOLE S/H TRANSIENT
@@ -150,6 +160,10 @@ class Tester:
             self.records[code] = simulate(self.header, self.cells, self.LEVELS, code, True,
                                           self.run / f"trim{code}")
         return self.records[code].judged(self.LEVELS)
+
+    def prefetch(self, codes):
+        """Simulate the codes side by side; the search then reads them in its own order."""
+        parallel(self._record, codes)
 
     def held(self, code, vin):
         index = TRIM_INPUTS.index(vin)

@@ -10,7 +10,9 @@ def main():
     env = sh.environment()
     cells = sh.with_cells(env.ota, sh.SH_CELLS)
 
-    result = trim.search(sh.Tester(env.header, cells, env.run), inputs=TRIM_INPUTS)
+    tester = sh.Tester(env.header, cells, env.run)
+    tester.prefetch(trim.CODES)
+    result = trim.search(tester, inputs=TRIM_INPUTS)
     for code in sorted(result.gain_error_pct):
         print(f"code {code}: gain error {result.gain_error_pct[code]:+.4f} %, "
               f"overshoot {result.overshoot_pct[code]:.2f} %")
