@@ -17,7 +17,7 @@ BLOCK_BENCHES := ota_loops switch_ron clk_timing
 # device probes (@m): on the schematic, whose operating point a C-only extraction keeps
 PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic model noise clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic model noise datasheet clean
 
 # MAIN JOB: the whole S/H at one corner (nominal devices), ramp and step, held samples, figures and a plot
 sim: layout
@@ -34,6 +34,12 @@ model: layout
 
 noise: layout
 	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+# DATASHEET: results table and plots from the last sign-off run of signoff/spicla.toml (make signoff)
+DATASHEET_RUN := build/signoff/spicla/spec/model/tt
+datasheet: venv
+	$(PYTHON) -m spicla.datasheet
+	$(PYTHON) benches/plot_datasheet.py $(DATASHEET_RUN) doc
 
 # PYTHON PACKAGES from PyPI, in a venv of the checkout, made once
 venv: $(VENV)/.installed

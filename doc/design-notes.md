@@ -165,3 +165,24 @@ extracted OTA, except ota_window.
   MIM compensation capacitors, 12% high, lowered the FVF crossover by 14%. The step overshoot that
   led to R1 = R2 = 250k (OTA layout, above) cured this too: the same case now gives L = 0.26 and a
   ratio of 7.4 (crossings of 08:52 UTC).
+
+## Model and noise
+
+The real-number model (model/spicla_sh.sv) takes its parameters at each corner from block runs of
+the whole S/H with the extracted OTA (benches/model.py): DC holds at nine inputs for the transfer
+and the pedestal, the two full-scale holds among them for slewing and settling, and the noise
+estimate (spicla/noise.py) for the noise of a held sample.
+
+- **Slew rate read from the charge-sharing jump.** The first settling fit took the steepest slope
+  of the hold record and found 9.5 V/us at tt. When S2 flips the hold capacitors across the OTA
+  the differential output jumps about 10 mV within a few ns, and that jump set the figure. The
+  slew rate is now the steepest slope over any 100 ns window: 1.2 V/us at tt, with the time
+  constant 0.84 us from the decay between 10% and 0.3% of the step.
+- **Noise over the stretch limit at 70 C.** The estimate gives 156.1 uV rms at ss_hot and 155.8
+  uV at ff_hot against 150 uV (sign-off run of 11:12 UTC). kT/C of the two 2 pF capacitors is
+  97 uV at 70 C, and the OTA's noise in hold 122 uV, where the budget allowed about 120 uV in all.
+  The largest contributors are current sources whose noise goes straight into the output
+  branches: M6 (15 to 19% of the output noise power), M7 (12 to 14%), the IB1 sources (12%) and
+  R1, R2 (12%). Not mended: the hold capacitors are the specification's 2 pF, and lower noise
+  needs longer M6, M7 and IB1 devices at the same current, so a new OTA layout. The row is a
+  stretch row; signoff/pending lists it.
