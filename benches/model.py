@@ -3,9 +3,9 @@
 import numpy as np
 
 import sh_bench as sh
-from sh_bench import FS, RAMP, REVERSALS, TRIM_INPUTS, WARMUP
+from sh_bench import FS, RAMP, REVERSALS, WARMUP
 
-from spicla import measure, model, noise, shrecord, trim
+from spicla import measure, model, noise, shrecord
 
 DC_POINTS = [round(-FS + k * FS / 4, 6) for k in range(9)]  # -0.5 to +0.5 V in 0.125 V steps
 CLOCK_FALL_S = 25.005e-6  # middle of the bench clock's first falling edge
@@ -44,9 +44,7 @@ def main():
     cells = sh.with_cells(env.ota, sh.SH_CELLS)
 
     # TRIM SEARCH
-    tester = sh.Tester(env.header, cells, env.run)
-    tester.prefetch(trim.CODES)
-    result = trim.search(tester, inputs=TRIM_INPUTS)
+    result = sh.trim_search(env, cells)
     code = result.code
     print(f"trim code {code}")
 

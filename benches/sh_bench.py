@@ -8,7 +8,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from spicla import kit, measure, shrecord  # noqa: E402
+from spicla import kit, measure, shrecord, trim  # noqa: E402
+from spicla.kit import trim_sources  # noqa: E402,F401
 
 PERIOD_US = 50.0
 FS = 0.5  # full-scale differential peak, V
@@ -46,12 +47,6 @@ def environment():
 def with_cells(ota, names):
     """The OTA's netlist followed by the hand-written cells that the deck instantiates."""
     return ota + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
-
-
-def trim_sources(code, nets=("trim0", "trim1", "trim2")):
-    """Static trim pins of one code, each tied to vss or to the supply."""
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    return "".join(f"Vt{bit} {net} 0 {{{bits[bit]}*vdd}}\n" for bit, net in enumerate(nets))
 
 
 def parallel(function, items):
@@ -172,3 +167,10 @@ class Tester:
     def overshoot(self, code):
         steps = self._record(code)[len(TRIM_INPUTS):]
         return max(step_overshoot(self.records[code], sample) for sample in steps)
+
+
+def trim_search(env, cells):
+    """The trim procedure on simulated readings at 1.8 V and 27 C on the corner's process."""
+    tester = Tester(env.header, cells, env.run)
+    tester.prefetch(trim.CODES)
+    return trim.search(tester, inputs=TRIM_INPUTS)

@@ -3,16 +3,14 @@
 import sh_bench as sh
 from sh_bench import FS, RAMP, REVERSALS, TRIM_INPUTS, WARMUP
 
-from spicla import measure, trim
+from spicla import measure
 
 
 def main():
     env = sh.environment()
     cells = sh.with_cells(env.ota, sh.SH_CELLS)
 
-    tester = sh.Tester(env.header, cells, env.run)
-    tester.prefetch(trim.CODES)
-    result = trim.search(tester, inputs=TRIM_INPUTS)
+    result = sh.trim_search(env, cells)
     for code in sorted(result.gain_error_pct):
         print(f"code {code}: gain error {result.gain_error_pct[code]:+.4f} %, "
               f"overshoot {result.overshoot_pct[code]:.2f} %")

@@ -429,3 +429,101 @@ those of the run's summary (build/crossings/summary.txt), rounded to what the be
      - OTA extracted
      - pass
      - held_error_mv 0.2 (held error <= 9.5 mV)
+
+Model, noise and planted faults
+-------------------------------
+
+The model rows and the noise row come from the sign-off run of 2026-12-24 11:12 UTC
+(``signoff run signoff/spicla.toml``). At each corner the model bench (benches/model.py) runs the
+trim search, then block runs of the whole S/H with the extracted OTA at the chosen code: DC holds
+at nine inputs from -0.5 to +0.5 V (transfer, pedestal, and slewing and settling from the two
+full-scale holds), and the noise estimate. It fits the parameters, writes them beside the run,
+and runs the model in Icarus on the ramp and full-scale steps (noise off) and on a 1024-point
+coherent sine, 31 cycles at 1.0 Vpp, with noise on (seed 1). The transistor ramp that the model
+is compared with is a separate run; no parameter is fitted to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 14 14 14
+
+   * - corner
+     - trim code
+     - SNDR (dB)
+     - SFDR (dB)
+     - agreement (uV)
+     - noise (uV rms)
+   * - tt
+     - 6
+     - 67.9
+     - 86.1
+     - 0.7
+     - 144.8
+   * - ss_cold
+     - 7
+     - 68.3
+     - 86.5
+     - 1.3
+     - 138.1
+   * - ss_hot
+     - 7
+     - 67.2
+     - 85.4
+     - 0.6
+     - 156.1 (missed)
+   * - ff_hot
+     - 7
+     - 67.2
+     - 85.5
+     - 1.0
+     - 155.8 (missed)
+   * - fs_cold
+     - 7
+     - 68.0
+     - 86.3
+     - 0.8
+     - 141.5
+
+The noise column is the noise bench's, at code 5; the model draws its noise from the same
+estimate at the trimmed code. The SNDR lies 3.9 to 4.2 dB below the kT/C limit of the 2 pF hold
+capacitors at each corner's temperature (71.2 to 72.2 dB, from 87 to 97 uV rms), because the OTA
+and switch noise of the hold phase (107 to 122 uV) is larger than the kT/C itself; distortion adds
+nothing visible (SFDR above 85 dB).
+tests/test_model.py checks that a model whose parameters are all zero misses the agreement row on
+a transistor ramp (tests/cases/model_ramp_tt.txt), and that the model and its parameter reader
+refuse a missing, garbled, reordered or incomplete parameter file.
+
+Planted faults, each a patch that signoff applies to a copy:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 16 16
+
+   * - patch
+     - slip
+     - caught by
+     - result
+   * - tests/faults/s2_pmos_on_true_phase.patch
+     - the PMOS of one flip switch on p2 instead of p2b
+     - function_typical
+     - caught (sign-off run)
+   * - tests/faults/cmfb_sense_cap_decimal.patch
+     - C4 sense capacitors drawn 77.6 um square instead of 7.76 um: 24 pF on each output
+     - model_agreement_typical
+     - agreement 4.0 mV at tt (``signoff sim ... model --corner tt`` on the patched copy)
+   * - tests/faults/layout_dummy_resistor_floating.patch
+     - a dummy resistor with one head open in the drawn OTA
+     - lvs:ota
+     - caught (OTA sign-off)
+
+With the C4 slip the outputs settle with a 4.3 us time constant instead of 0.84 us, and in the
+sample phase they no longer return fully to the common mode, so a held value depends on the one
+before it: the same input held 1.6 mV nearer its target after a full-scale reversal than on the
+ramp. The model carries the slower settling (its SNDR falls to 54.6 dB and its SFDR to 56.5 dB)
+but has no memory between samples, so the agreement row catches the slip. Four slips aimed at the
+output cascodes' bias, so that the outputs would leave saturation at the ends of the swing, were
+tried first and moved no model figure: the PMOS cascode's bias diode as a standard instead of an
+lvt device, its current sink ten times wide, the NMOS cascode's current source with W and L
+swapped, and the CMFB sensing outp alone so that outn swings twice as far. The DC holds at tt and
+ss_cold gave a cubic term of at most 0.0034 /V^2 (0.4 mV at full scale, third harmonic below -80
+dBc), because the weak-inversion cascodes keep more than 0.2 V of margin at each end of the swing.
+These were development runs of the DC-hold transient alone, not kept.

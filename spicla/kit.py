@@ -76,6 +76,12 @@ def header(name, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def trim_sources(code, nets=("trim0", "trim1", "trim2")):
+    """Static trim pins of one code, each tied to vss or to the supply."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return "".join(f"Vt{bit} {net} 0 {{{bits[bit]}*vdd}}\n" for bit, net in enumerate(nets))
+
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

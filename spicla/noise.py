@@ -256,9 +256,8 @@ def _code(line):
     return re.split(r"\s\$", line, maxsplit=1)[0]
 
 
-def instances(cells):
-    """{(subcircuit, instance): 'model node node ...'} of every X line inside a subcircuit."""
-    out = {}
+def _element_lines(cells):
+    """(subcircuit, first token, tokens) of every element line inside a subcircuit."""
     current = None
     for line in cells.splitlines():
         tokens = _code(line).split()
@@ -269,7 +268,15 @@ def instances(cells):
             current = tokens[1].lower()
         elif head == ".ends":
             current = None
-        elif current and head.startswith("x"):
+        elif current:
+            yield current, head, tokens
+
+
+def instances(cells):
+    """{(subcircuit, instance): 'model node node ...'} of every X line inside a subcircuit."""
+    out = {}
+    for current, head, tokens in _element_lines(cells):
+        if head.startswith("x"):
             plain = [token for token in tokens[1:] if "=" not in token]
             if len(plain) >= 2:
                 model = plain[-1].replace("sky130_fd_pr__", "")
@@ -285,19 +292,8 @@ def resistor_ends(cells):
     """
     segments = {}
     touched = {}
-    current = None
-    for line in cells.splitlines():
-        tokens = _code(line).split()
-        if not tokens:
-            continue
-        head = tokens[0].lower()
-        if head == ".subckt":
-            current = tokens[1].lower()
-            continue
-        if head == ".ends":
-            current = None
-            continue
-        if not current or head[0] in "*+.c":
+    for current, head, tokens in _element_lines(cells):
+        if head[0] in "*+.c":
             continue
         plain = [token.lower() for token in tokens[1:] if "=" not in token]
         if head.startswith("x") and plain and "res_high_po" in plain[-1]:
@@ -384,14 +380,10 @@ def op_point(log):
 # differential AC source sits in series with each flip path (sampler output pin to OTA output),
 # which is a change of the voltage held on CH: its gain is the S/H's signal gain.
 def circuit(code):
-    bits = [(code >> bit) & 1 for bit in range(3)]
     return f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 100n
-Vt0 t0 0 {{{bits[0]}*vdd}}
-Vt1 t1 0 {{{bits[1]}*vdd}}
-Vt2 t2 0 {{{bits[2]}*vdd}}
-Vck clk 0 dc 0
+{kit.trim_sources(code, ("t0", "t1", "t2"))}Vck clk 0 dc 0
 Vcm vcm 0 {{vdd/2}}
 * source impedance of the driver: its noise is not the macro's
 Rip vcm inp 1k noisy=0

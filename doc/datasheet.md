@@ -35,7 +35,7 @@ Only the OTA is drawn so far; the other blocks are hand-written SPICE with estim
 | vdd, vss | supply | 1.62 to 1.98 V; 1.5 uA typical with the clock running, reference included |
 | inp, inn | analog in | common mode vdd/2; differential -0.5 to +0.5 V (1.0 Vpp) |
 | outp, outn | analog out | outp - outn = held input; common mode vcm within 30 mV; each drives 5 pF |
-| vcm | analog in | vdd/2, from a source of 1 kOhm or less; loaded by 125 fF switched at 20 kHz |
+| vcm | analog in | vdd/2, from a source of 1 kOhm or less; two 125 fF CMFB capacitors are refreshed from it in each phase |
 | iref | current in | 100 nA into the pin from a source tied to vdd; 70 to 130 nA tested |
 | clk | digital in | CMOS levels (vss, vdd); 20 kHz; high = sample; 30 to 70% duty and edges up to 500 ns tested |
 | trim0, trim1, trim2 | digital in, static | tied to vss or vdd; code = 4 trim2 + 2 trim1 + trim0 |
@@ -49,7 +49,7 @@ drive every input, vcm and clk through 1 kOhm.
 ## Operating conditions and corners
 
 Supply 1.62 to 1.98 V, temperature 0 to 70 C, input and output common mode vdd/2, 5 pF per
-output. Every figure below holds at the corners of the sign-off:
+output. The figures below are taken at the corners of the sign-off:
 
 | corner | process | supply | temperature | poly and MIM | stands for |
 |---|---|---|---|---|---|
@@ -100,14 +100,18 @@ resistors make about 21% of the hold-phase noise power in that analysis.
 
 | event | time from clk falling |
 |---|---|
-| input sampled (p1a falls) | 10 ns |
-| hold phase starts (p2 rises) | 130 to 190 ns |
-| held output within 0.1% of full scale | at most 5.5 us after the hold starts, every corner |
-| hold phase ends (p2 falls) | a few ns after clk rises |
+| input sampled (p1a falls) | about 10 ns |
+| hold phase starts (p2 rises) | 113 ns (ff_hot) to 210 ns (ss_hot) |
+| held output within 0.1% of full scale | at most 4.9 us after the hold starts (ss_hot) |
+| hold phase ends (p2 falls) | 4 to 7 ns after clk rises |
 
-The SAR may start its conversion 6 us after clk falls and must finish before clk rises, which
-leaves about 19 us at 20 kS/s. The outputs return to vcm during the sample phase, so the SAR must
-not load them then.
+The edges are read from the clock generator's phases in the DC-hold records of the model bench in
+the sign-off run of 2026-12-24 11:12 UTC (transistors, extracted OTA), with clk driven through
+1 kOhm with 10 ns edges. The settling time is the hold_settling row of the same run.
+
+The SAR may start its conversion 6 us after clk falls, about 0.9 us after the slowest corner
+settles, and must finish before clk rises: about 19 us at 20 kS/s and a 50% duty cycle. The
+outputs return to vcm during the sample phase, so the SAR must not load them then.
 
 ## Trim
 
