@@ -7,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from spicla.measure import _scalar, _vector
+from spicla.measure import _scalar, _vector, held_error_mv
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "spicla_sh.sv", ROOT / "model" / "tb_spicla_sh.sv")
@@ -174,8 +174,4 @@ def run_model(binary, parameters_path, work, name, code, vdd, levels=None, sine=
 
 def agreement_mv(model_held, transistor_held):
     """Largest difference between the model's and the transistors' held outputs, in mV."""
-    model_held = _vector(model_held, "model held")
-    transistor_held = _vector(transistor_held, "transistor held")
-    if model_held.size != transistor_held.size:
-        raise ValueError(f"{model_held.size} model samples, {transistor_held.size} transistor samples")
-    return float(np.max(np.abs(model_held - transistor_held)) * 1e3)
+    return held_error_mv(transistor_held, model_held)

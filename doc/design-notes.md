@@ -174,10 +174,12 @@ and the pedestal, the two full-scale holds among them for slewing and settling, 
 estimate (spicla/noise.py) for the noise of a held sample.
 
 - **Slew rate read from the charge-sharing jump.** The first settling fit took the steepest slope
-  of the hold record and found 9.5 V/us at tt. When S2 flips the hold capacitors across the OTA
+  of the hold record and found 9.5 V/us at tt (a development run of the DC-hold transient, not
+  kept). When S2 flips the hold capacitors across the OTA
   the differential output jumps about 10 mV within a few ns, and that jump set the figure. The
   slew rate is now the steepest slope over any 100 ns window: 1.2 V/us at tt, with the time
-  constant 0.84 us from the decay between 10% and 0.3% of the step.
+  constant 0.84 us from the decay between 10% and 0.3% of the step (model bench, sign-off run of
+  11:57 UTC, extracted OTA).
 - **Noise over the stretch limit at 70 C.** The estimate gives 156.1 uV rms at ss_hot and 155.8
   uV at ff_hot against 150 uV (sign-off run of 11:12 UTC). kT/C of the two 2 pF capacitors is
   97 uV at 70 C, and the OTA's noise in hold 122 uV, where the budget allowed about 120 uV in all.
