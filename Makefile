@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIG := signoff/spicla.toml
-CONFIGS := signoff/spicla.toml signoff/ota.toml
+CONFIGS := signoff/spicla.toml signoff/ota.toml signoff/spicla_sh.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_hot
 FUNCTION_RUN = build/signoff/spicla.sim.function/spec/function/$(CORNER)
@@ -17,7 +17,7 @@ BLOCK_BENCHES := ota_loops switch_ron clk_timing
 # device probes (@m): on the schematic, whose operating point a C-only extraction keeps
 PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending venv layout layout-plot plots gmid sizing blocks crossings schematic model noise datasheet clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot lef plots gmid sizing blocks crossings schematic model noise datasheet clean
 
 # MAIN JOB: the whole S/H at one corner (nominal devices), ramp and step, held samples, figures and a plot
 sim: layout
@@ -59,17 +59,22 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# PLOTS IN doc/: the function run at tt and the OTA layout
+# PLOTS IN doc/: the function run at tt and the layouts
 plots: layout-plot
 	$(MAKE) sim CORNER=tt
 	cp build/sim/function_tt.png doc/function_tt.png
 
-# LAYOUT: the OTA drawn by its gdstk script (build/layout/ota.gds), and its picture in doc/
+# LAYOUT: every leaf and the macro (build/layout/*.gds), the macro's LEF and blackbox (build/lef)
 layout: venv
-	$(PYTHON) layout/ota.py
+	$(PYTHON) layout/spicla_sh.py
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/ota.gds doc/ota_layout.png
+	$(PYTHON) layout/plot.py build/layout/spicla_sh.gds doc/spicla_sh_layout.png
+
+# LEF: the committed abstract views follow the built ones (signoff's rebuilt check compares them)
+lef: layout
+	cp build/lef/spicla_sh.lef build/lef/spicla_sh.v lef/
 
 # SIZING
 gmid: venv
@@ -87,10 +92,10 @@ blocks: venv
 	for bench in $(PROBE_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; done; done
 
-# THE SAME ROWS ON THE OTA'S SCHEMATIC (no wiring), for comparison with the drawn OTA:
-# build/schematic.toml is signoff/spicla.toml without the OTA's layout; not a sign-off
+# THE SAME ROWS ON THE SCHEMATICS (no wiring), for comparison with the drawn leaves:
+# build/schematic.toml is signoff/spicla.toml without the leaves' layouts; not a sign-off
 schematic: venv
-	sed '/^# THE OTA AS DRAWN/,/^parasitics/d; s/^include = .*/&\nname = "spicla_schematic"/' $(CONFIG) > build/schematic.toml
+	sed '/^layout = /d; /^parasitics = /d; s/^include = .*/&\nname = "spicla_schematic"/' $(CONFIG) > build/schematic.toml
 	signoff run build/schematic.toml --only spec || \
 	  echo "make schematic: figures only; its verdict fails on the rows that signoff/pending holds for spicla"
 

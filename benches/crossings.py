@@ -25,9 +25,8 @@ CORNERS = {
     "ff_hot_1v62": ("ff", 1.62, 70, None),
 }
 
-# Device probes (@m...) need the schematic's device names; every other bench runs the extracted OTA.
+# Device probes (@m...) need the schematic's device names; every other bench runs the extracted leaves.
 SCHEMATIC = ("ota_window",)
-HAS_OTA = ("ota_window", "ota_loops", "function")
 
 # BENCH CONDITIONS AT TT: deck line -> replacement, for the benches each one touches
 IREF = "Iref vdd iref 100n"
@@ -144,9 +143,7 @@ def ota_loops_at(iref):
 
 
 def netlist(bench):
-    if bench not in HAS_OTA:
-        return "no OTA"
-    return "OTA schematic" if bench in SCHEMATIC else "OTA extracted"
+    return "OTA schematic" if bench in SCHEMATIC else "leaves extracted"
 
 
 def run(config, case, corner, bench, name):

@@ -7,7 +7,6 @@ import sh_bench as sh
 
 from spicla import kit, loopgain
 
-OTHER_CELLS = ("bias", "clkgen", "sampler", "cmfb")
 MISMATCH_CORNER = "ss_cold"  # strongest PPFB: coldest, high-resistance poly
 MISMATCH_SEEDS = range(1, 7)
 CASES = (("hold_mid", 0, 0.0), ("hold_pfs", 0, 0.5), ("hold_nfs", 0, -0.5), ("reset", 1, 0.0))
@@ -116,7 +115,7 @@ def mismatch_at_code7(header, cells, run, vdd):
         loop = ota_loops.analyse(work / "ota")["ppfb_loop_gain"]
         kit.run_deck(f"* loops, code 7, seed {seed}\n{seeded}{cells}{circuit(7)}{control(vdd)}", work)
         worst = min(loop_margins(work, name)[0][0] for name, _, _ in CASES)
-        sh_cells = cells + (sh.ROOT / "cells" / "spicla_sh.spice").read_text()
+        sh_cells = sh.with_cells(cells, sh.SH_CELLS)
         record = sh.simulate(seeded, sh_cells, levels, 7, False, work / "step")
         overshoot = max(sh.step_overshoot(record, s) for s in record.judged(levels))
         print(f"mismatch seed {seed}, code 7, {MISMATCH_CORNER}: L {loop:.3f}, "
@@ -129,7 +128,7 @@ def mismatch_at_code7(header, cells, run, vdd):
 def main():
     env = sh.environment()
     header, run, vdd = env.header, env.run, env.vdd
-    cells = sh.with_cells(env.ota, OTHER_CELLS)
+    cells = env.leaves
 
     for code in range(8):
         work = run / f"code{code}"

@@ -41,7 +41,7 @@ def block_parameters(record, samples):
 
 def main():
     env = sh.environment()
-    cells = sh.with_cells(env.ota, sh.SH_CELLS)
+    cells = sh.with_cells(env.leaves, sh.SH_CELLS)
 
     # TRIM SEARCH
     result = sh.trim_search(env, cells)
@@ -53,7 +53,7 @@ def main():
     ramp = [0.0] * WARMUP + RAMP + REVERSALS
     record, estimate, transistor = sh.parallel(lambda run: run(), [
         lambda: sh.simulate(env.header, cells, points, code, False, env.run / "points", "model parameters"),
-        lambda: noise.estimate(env.header, env.ota, env.run / "noise", code=code),
+        lambda: noise.estimate(env.header, env.leaves, env.run / "noise", code=code),
         lambda: sh.simulate(env.header, cells, ramp, code, False, env.run / "ramp", "model agreement"),
     ])
     transfer, dynamics = block_parameters(record, record.judged(points))

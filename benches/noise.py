@@ -7,7 +7,7 @@ from spicla import noise
 
 def main():
     env = sh.environment()
-    result = noise.estimate(env.header, env.ota, env.run / "hold", noise.NOMINAL_CODE)
+    result = noise.estimate(env.header, env.leaves, env.run / "hold", noise.NOMINAL_CODE)
 
     low, high = result.band_hz
     print("Estimate from .noise in the hold configuration (clock static, clk low): ngspice has no "

@@ -32,7 +32,7 @@ def held_error(run, corner, vdd, out):
     vin = np.array([s.vin for s in judged])
     transistors = np.array([s.held for s in judged])
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(vin, (transistors - vin) * 1e3, "o-", ms=3, lw=0.8, label="transistors, extracted OTA")
+    axis.plot(vin, (transistors - vin) * 1e3, "o-", ms=3, lw=0.8, label="transistors, extracted leaves")
     axis.plot(vin, (held - vin) * 1e3, "x--", ms=4, lw=0.8, label="model")
     fit = np.polyval(np.polyfit(vin, transistors, 1), vin)
     axis.plot(vin, (transistors - fit) * 1e3, "s:", ms=3, lw=0.8, label="INL (transistors, from best line)")

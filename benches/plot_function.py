@@ -26,8 +26,15 @@ def conditions(run):
     if "ota" not in [name for name, _ in cells]:
         raise ValueError(f"no OTA in {run / 'cells.spice'}")
     extracted = [name for name, note in cells if "extracted" in note]
-    netlist = ("extracted " + ", ".join(n.upper() if n == "ota" else n for n in extracted)
-               + ", other cells schematic") if extracted else "schematic"
+    names = ", ".join(n.upper() if n == "ota" else n for n in extracted)
+    if "spicla_sh" in extracted:
+        netlist = "whole macro extracted"
+    elif extracted and len(extracted) == len(cells):
+        netlist = f"extracted {names}, top level schematic"
+    elif extracted:
+        netlist = f"extracted {names}, other cells schematic"
+    else:
+        netlist = "schematic"
     return f"{run.name} ({match.group(1)} V, {match.group(2)} C), {netlist}"
 
 

@@ -18,7 +18,7 @@ RAMP = [round(-FS + k * 2 * FS / 15, 6) for k in range(16)]
 REVERSALS = [-FS, FS, -FS]  # consecutive full-scale reversals after the ramp ends at +FS
 WARMUP = 4
 SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
-SH_CELLS = ("bias", "clkgen", "sampler", "cmfb", "spicla_sh")
+SH_CELLS = ("spicla_sh",)  # the top's wiring, over the leaves that signoff gives
 TRIM_VDD, TRIM_TEMP = 1.8, 27
 # ngspice runs of one bench at a time, each on one thread: the trim search's eight transients
 # are independent, and a fault reruns one corner alone with the other cores idle
@@ -30,7 +30,7 @@ WORKERS = 4
 @dataclasses.dataclass(frozen=True)
 class Environment:
     header: str  # the corner's models, .temp and .param vdd
-    ota: str  # the OTA as signoff gives it (extracted when drawn)
+    leaves: str  # the five leaf cells as signoff gives them (extracted where drawn)
     run: pathlib.Path
     corner: str
     vdd: float
@@ -44,9 +44,9 @@ def environment():
                        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
 
 
-def with_cells(ota, names):
-    """The OTA's netlist followed by the hand-written cells that the deck instantiates."""
-    return ota + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
+def with_cells(leaves, names):
+    """The leaves' netlists followed by the hand-written levels above them that the deck needs."""
+    return leaves + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
 
 
 def parallel(function, items):

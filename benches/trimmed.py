@@ -8,7 +8,7 @@ from spicla import measure
 
 def main():
     env = sh.environment()
-    cells = sh.with_cells(env.ota, sh.SH_CELLS)
+    cells = sh.with_cells(env.leaves, sh.SH_CELLS)
 
     result = sh.trim_search(env, cells)
     for code in sorted(result.gain_error_pct):

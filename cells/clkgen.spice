@@ -89,13 +89,4 @@ XMf5 p2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.
 XMf6 p2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf7 p2b c2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMf8 p2b c2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* WIRE LOADS (estimated)
-Cw_clk clk vss 5f $ pin to Schmitt
-Cw_p1 p1 vss 5f $ S1 switches, both sides
-Cw_p1b p1b vss 5f
-Cw_p1a p1a vss 5f $ S1a switches
-Cw_p1ab p1ab vss 5f
-Cw_p2 p2 vss 5f $ S2 switches and CMFB
-Cw_p2b p2b vss 5f
 .ends clkgen

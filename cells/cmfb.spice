@@ -55,19 +55,4 @@ XSBbpn vbcm p2 bp_top vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as
 XSBbpp vbcm p2b bp_top vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBbnn vbcm p2 bn_top vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBbnp vbcm p2b bn_top vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* PARASITICS (estimated)
-Cbp_outp outp vss 4f $ met3 bottom plates of C4p, 2 x 2.1 fF
-Cbp_outn outn vss 4f
-Cbp_ap ap_bot vss 2f $ met3 bottom plate of one C3
-Cbp_an an_bot vss 2f
-Cbp_bp bp_bot vss 2f
-Cbp_bn bn_bot vss 2f
-Cw_cmfb cmfb vss 5f $ route to the OTA's M7 gates
-Cw_vcm vcm vss 5f
-Cw_vbcm vbcm vss 5f
-Cw_p1 p1 vss 3f $ clock routes across the switch array
-Cw_p1b p1b vss 3f
-Cw_p2 p2 vss 3f
-Cw_p2b p2b vss 3f
 .ends cmfb

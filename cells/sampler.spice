@@ -32,18 +32,4 @@ XS1apn sump p1a outp vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=
 XS1app sump p1ab outp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conducts most at vcm, ss_cold
 XS1ann sumn p1a outn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1anp sumn p1ab outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* PARASITICS (estimated)
-Cbp_lp lp vss 23f $ met3 bottom plates of CHp, 4 x 5.8 fF
-Cbp_ln ln vss 23f
-Cw_lp lp vss 5f $ S1, S2 to the capacitor array
-Cw_ln ln vss 5f
-Cw_sump sump vss 10f $ top plates to the OTA input
-Cw_sumn sumn vss 10f
-Cw_p1 p1 vss 5f $ clock routes across both halves
-Cw_p1b p1b vss 5f
-Cw_p1a p1a vss 5f
-Cw_p1ab p1ab vss 5f
-Cw_p2 p2 vss 5f
-Cw_p2b p2b vss 5f
 .ends sampler

@@ -19,11 +19,11 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # What each bench's figures come from
 SOURCE = {
     "model": "model, parameters from the extracted S/H",
-    "noise": "estimate from .noise, extracted OTA",
+    "noise": "estimate from .noise, extracted leaves",
 }
-TRANSISTORS = "transistors, extracted OTA"
+TRANSISTORS = "transistors, extracted leaves"
 # signoff's labels: "configured" for command benches, "schematic" for decks, whose top level is not
-# drawn; both simulate the cells as configured, with the OTA extracted
+# drawn in this configuration; both simulate the leaves as configured, each extracted
 KNOWN_NETLISTS = {"configured", "schematic"}
 
 # Resolution of each unit in these runs, and the held-error rows that are also given in LSB

@@ -10,8 +10,6 @@ import numpy as np
 from spicla import kit
 from spicla.measure import _vector, read_wrdata
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-OTHER_CELLS = ("bias", "clkgen", "sampler", "cmfb")
 BLOCKS = {"xbias": "bias", "xclk": "clkgen", "xsh": "sampler", "xota": "ota", "xcm": "cmfb"}
 NOMINAL_CODE = 5
 CH = 2e-12  # hold capacitor per side, as drawn
@@ -441,27 +439,23 @@ write totals.raw
 """
 
 
-def cells(ota):
-    """The OTA's netlist (schematic or extracted) with the other blocks from cells/."""
-    return ota + "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in OTHER_CELLS)
-
-
-def deck(header, ota, code):
-    return f"* noise, hold, code {code}\n{header}{cells(ota)}{circuit(code)}{control()}"
+def deck(header, leaves, code):
+    return f"* noise, hold, code {code}\n{header}{leaves}{circuit(code)}{control()}"
 
 
 # ESTIMATE
 
 
-def estimate(header, ota, work, code=NOMINAL_CODE, ch=CH):
+def estimate(header, leaves, work, code=NOMINAL_CODE, ch=CH):
     """Run the hold-phase .noise of the whole S/H in work and return the input-referred estimate.
 
-    header: the corner's model lines with .temp and .param vdd; ota: the OTA's netlist text.
+    header: the corner's model lines with .temp and .param vdd; leaves: the netlists of the five
+    leaf cells (extracted where drawn).
     """
     if code not in range(8):
         raise ValueError(f"not a trim code: {code!r}")
     work = pathlib.Path(work)
-    text = deck(header, ota, code)
+    text = deck(header, leaves, code)
     log = kit.run_deck(text, work)
     try:
         check_solver(log)

@@ -33,6 +33,19 @@ def test_extracted_ota_at_a_cold_corner(tmp_path):
     assert plot_function.conditions(run) == "ss_cold (1.62 V, 0 C), extracted OTA, other cells schematic"
 
 
+def test_every_leaf_extracted(tmp_path):
+    run = run_folder(tmp_path, "tt", "* run at tt, 1.8 V, 27 C", ", extracted by Magic")
+    (run / "cells.spice").write_text(CELLS.format(note=", extracted by Magic").replace("* bias", "* bias, extracted by Magic"))
+    assert plot_function.conditions(run) == "tt (1.8 V, 27 C), extracted OTA, bias, top level schematic"
+
+
+def test_whole_macro_extracted(tmp_path):
+    run = run_folder(tmp_path, "ff_hot", "* run at ff, 1.98 V, 70 C", ", extracted by Magic")
+    top = "* spicla_sh, extracted by Magic\n.subckt spicla_sh vdd vss\n.ends\n"
+    (run / "cells.spice").write_text(CELLS.format(note=", extracted by Magic") + top)
+    assert plot_function.conditions(run) == "ff_hot (1.98 V, 70 C), whole macro extracted"
+
+
 def test_schematic_only(tmp_path):
     run = run_folder(tmp_path, "tt", "* run at tt, 1.8 V, 27 C", "")
     assert plot_function.conditions(run) == "tt (1.8 V, 27 C), schematic"

@@ -110,7 +110,7 @@ def analyse(work):
 def main():
     env = sh.environment()
     # the bias block is a fixture here: the command's netlist carries the OTA alone
-    cells = sh.with_cells(env.ota, ("bias",))
+    cells = env.leaves
     for code in range(8):
         work = env.run / f"code{code}"
         log = kit.run_deck(deck(env.header, cells, code), work)

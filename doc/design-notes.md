@@ -77,6 +77,43 @@ ota_loops` on the same drawing.
   wiring but raised the FVF crossover and cost 1.5 deg, so they stay in the top PMOS row, where
   C's wiring adds to the 100 fF compensation capacitor.
 
+## Macro layout
+
+Every leaf is drawn by its own script in layout/ on the shared row placer and channel router
+(layout/rows.py), and layout/spicla_sh.py places the five leaves by reference and wires them.
+Wiring figures in this part are sums of the capacitors in the flat extraction of the macro
+(`signoff extract signoff/spicla_sh.toml spicla_sh`) for the drawing of that entry; the wiring
+bench (benches/wiring.py) prints the same sums in the sign-off.
+
+- **Leaf ports wired by their own names.** The first top drawing connected each leaf's port
+  spine to the bus of the same name. The OTA's inp and inn are the summing nodes (sumn, sump) in
+  the S/H, so they landed on the macro's inputs. netgen found it at once ("port inp also has 2
+  nfet_01v8_lvt gate"). The top script now reads cells/spicla_sh.spice and takes each leaf port's
+  net from its instance there. The slip is kept as the planted fault
+  tests/faults/top_port_wired_by_name.patch.
+- **Summing nodes coupled to each other and to an output.** In the first drawing the sampler's
+  capacitor channel ran sump and sumn side by side over 140 um (16 fF between them), and at the
+  top the sumn bus lay beside the outp bus: 24 fF from sump to sumn in all, and 3.4 fF from outp
+  to sumn against 0.5 fF to sump. An output coupled to a summing node carries no charge in the
+  sample phase and joins CH in hold, a gain error of C / CH, and the two sides no longer cancel.
+  The sampler's channel now runs sump, lp, ln, sumn (each summing node beside its own left plate,
+  which is in parallel with its capacitor), and the three static trim buses lie between the
+  summing-node buses and the outputs. sump to sumn fell to 12.4 fF, sump and sumn carry 152.74
+  and 152.77 fF, and the output coupling nets to 0.47 fF per side. Four own rows hold these
+  balances (summing_node_balance, output_balance, output_coupling, clock_coupling).
+- **Sampler ports at the far end.** The switch rows started at the left edge like every row, so
+  each port's track ran about 120 um to the port spines over the empty capacitor row. A row can
+  now end under the widest row's end ("right" in its plan); the switch rows of the sampler and
+  the CMFB sit next to their port spines.
+- **Clock skew from the drawn wiring.** On the extracted clock generator the skew between each
+  phase and its complement was 2.35 ns at ss_cold against the 2 ns budget (1.42 ns at tt; 0.1 ns
+  on the schematic), with 13 to 40 fF of wiring on every inner node. The complements come from a
+  transmission gate and the true phases from an inverter, matched for gate loads alone; the
+  wiring slows the gate more. Lining up each stage's NMOS and PMOS halves took the skew to 1.73 ns
+  at ss_cold; splitting the rows into two pairs, which narrows the macro by 45 um, took the inner
+  nodes to 12 to 23 fF and left the skew at 1.72 ns. The remaining margin is the thinnest of the
+  leaf rows (clkgen_skew); resizing the drivers, not the layout, would be the next step.
+
 ## Benches and measurements
 
 - **Loop-break operating point at 0 V.** DC paths of 1 TOhm for the switched-capacitor nodes were
