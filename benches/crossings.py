@@ -118,7 +118,7 @@ def configuration():
                 raise SystemExit(f"{bench}: only the reference current can be set on a command bench")
             iref = replacements[IREF].split()[-1]
             lines += [f'command = "python3 benches/crossings.py --ota-loops-iref {iref}"',
-                      f'cell = "{entry["cell"]}"']
+                      f'cell = {toml_value(entry["cell"])}']
         lines.append("")
     path = WORK / "crossings.toml"
     path.write_text("\n".join(lines))
