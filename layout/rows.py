@@ -42,7 +42,7 @@ class Dummy:
 @dataclass
 class Block:
     draw: Drawing
-    ports: dict  # net: (x, y_low, y_high) of its met2 spine at the right edge
+    ports: dict  # net: (x of its met2 spine at the right edge, y of each track it meets)
 
 
 # ROWS
@@ -235,7 +235,7 @@ def route(draw, rows, ports, paired):
         draw.box(MET2, x - 0.13, ys[0] - 0.16, x + 0.13, ys[-1] + 0.16)
         draw.box(MET2_PIN, x - 0.13, ys[-1] - 0.16, x + 0.13, ys[-1] + 0.16)
         draw.label(MET2_LABEL, x, ys[-1], net)
-        spines[net] = (snap(x), ys[0], ys[-1])
+        spines[net] = (snap(x), tuple(ys))
     # INNER NETS ACROSS CHANNELS: local met3 spines
     pins = [pin for row in rows for pin in row["pins"]]
     met2 = stubs + [tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1])

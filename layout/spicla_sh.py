@@ -17,7 +17,7 @@ import clkgen
 import cmfb
 import ota
 import sampler
-from primitives import MET2, MET2_LABEL, MET2_PIN, MET3, VIA2, Drawing, read_schematic, snap
+from primitives import CAP_KEEPOUT, MET2, MET2_LABEL, MET2_PIN, MET3, VIA2, Drawing, read_schematic, snap
 from rows import ROOT, write_gds
 
 CELL = "spicla_sh"
@@ -51,23 +51,10 @@ def via2_stack(draw, x, y):
     draw.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def leaf_tracks(block):
-    """y of every met1 track of each port spine, from the via1 landings along it."""
-    tracks = {}
-    for net, (x, low, high) in block.ports.items():
-        tracks[net] = sorted({snap((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2)
-                              for p in block.draw.cell.polygons
-                              if (p.layer, p.datatype) == (68, 44)
-                              and abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - x) < 1e-3})
-        if not tracks[net] or tracks[net][0] < low - 1e-3 or tracks[net][-1] > high + 1e-3:
-            raise ValueError(f"port {net}: no via1 on its spine")
-    return tracks
-
-
 def stub_clear(block, spine_x):
     """Raises if a leaf's own met3 lies where the stubs run (right of its first spine)."""
     for polygon in block.draw.cell.polygons:
-        if (polygon.layer, polygon.datatype) == MET3 and polygon.bounding_box()[1][0] > spine_x - 1.5:
+        if (polygon.layer, polygon.datatype) == MET3 and polygon.bounding_box()[1][0] > spine_x - CAP_KEEPOUT:
             raise ValueError(f"{block.draw.cell.name}: met3 at x {polygon.bounding_box()[1][0]:.2f} "
                              f"in the stub region (spines from {spine_x:.2f})")
 
@@ -93,17 +80,17 @@ def build(schematics):
     top = Drawing(CELL)
 
     # PLACEMENT: last spines on one x, leaves stacked from the pin strip up
-    reach = max(max(x for x, _, _ in block.ports.values()) - block.draw.cell.bounding_box()[0][0]
+    reach = max(max(x for x, _ in block.ports.values()) - block.draw.cell.bounding_box()[0][0]
                 for block in blocks.values())
     align = snap(HALO + reach)
     offsets, y = {}, HALO + PIN_HEIGHT + LEAF_GAP
     for name, block in blocks.items():
         (x0, y0), (x1, y1) = block.draw.cell.bounding_box()
-        dx = snap(align - max(x for x, _, _ in block.ports.values()))
+        dx = snap(align - max(x for x, _ in block.ports.values()))
         dy = snap(y - y0)
         offsets[name] = (dx, dy)
         top.cell.add(gdstk.Reference(block.draw.cell, (dx, dy)))
-        stub_clear(block, min(x for x, _, _ in block.ports.values()))
+        stub_clear(block, min(x for x, _ in block.ports.values()))
         y = dy + y1 + LEAF_GAP
     height = snap(y - LEAF_GAP + HALO)
 
@@ -120,7 +107,7 @@ def build(schematics):
     reach_y = {}
     for name, block in blocks.items():
         dx, dy = offsets[name]
-        tracks = leaf_tracks(block)
+        tracks = {port: ys for port, (_, ys) in block.ports.items()}
         last = None
         for port in sorted(block.ports, key=lambda n: tracks[n][-1]):
             net = nets[name][port]

@@ -113,8 +113,31 @@ bench (benches/wiring.py) prints the same sums in the sign-off.
   at ss_cold; splitting the rows into two pairs, which narrows the macro by 45 um, took the inner
   nodes to 12 to 23 fF and left the skew at 1.72 ns. The remaining margin is the thinnest of the
   leaf rows (clkgen_skew); resizing the drivers, not the layout, would be the next step.
+- **Summing nodes kicked past the OTA's window at the start of sampling.** p1a is gated from the
+  p1 output net so that it rises after p1; on the schematic it did so 0.4 to 1 ns later. On the
+  drawn clock generator the gate stages of that path carry 13 to 19 fF of wiring each, p1 and
+  p1a about 35 fF, and p1a rises 3 to 6 ns after p1 (clk_timing's p1a_rise_lag_ns). For those nanoseconds S1 moves
+  each capacitor's left plate while its summing node still floats, and after a full-scale
+  reversal the summing node follows by up to 0.48 V (ss_cold; 0.26 to 0.29 V before) against the
+  window's lower edge at -0.35 V, for about 1 ns while the OTA is in reset (trimmed bench's
+  summing_excursion_v, sign-off run of 2026-12-24 18:00 UTC). Every held-error row still passes
+  with 0.2 mV. Not mended yet: the fix belongs in the clock generator (p1a's rising edge taken
+  from a node ahead of the p1 drivers, with the rise order kept), not in the layout; the item is
+  listed in signoff/pending.
 
 ## Benches and measurements
+
+- **Planted circuit faults no longer caught.** Once every leaf was drawn, the two circuit faults
+  (the S2 PMOS on the wrong phase, the C4 capacitors ten times too large) patched cells/*.spice
+  while the benches simulated the layouts drawn before the patch, so signoff found "no item went
+  from pass to fail" for both. Each circuit fault now rebuilds the layouts (`build = "make
+  layout"`), so the slip reaches the benches through the drawing as it would on a real die: held
+  error 140 mV (limit 9.5) and model agreement 4.75 mV (limit 1) at tt (`signoff run
+  signoff/spicla.toml --only faults` on the drawn leaves, 2026-12-24).
+- **Crossings of the OTA block bench at another reference current did not run.** The crossings
+  script copied a command bench's cell into its own configuration as a quoted string, which was
+  a list once every leaf became a cell of that bench; signoff refused the configuration. It now
+  writes the value as TOML.
 
 - **Loop-break operating point at 0 V.** DC paths of 1 TOhm for the switched-capacitor nodes were
   no stronger than ngspice's gmin, so the summing nodes sat halfway to ground. The paths are now
@@ -186,7 +209,8 @@ bench (benches/wiring.py) prints the same sums in the sign-off.
 `make crossings` runs the short block benches and the function deck once where the specification's
 ranges cross and the four corners do not reach (passives against devices, supply against
 temperature, the reference current, the clock's duty cycle and edges). Figures here are from the
-extracted OTA, except ota_window.
+extracted OTA, except ota_window; the rerun with every leaf extracted (17:18 UTC) passed all 42
+cases, and doc/design_review.rst lists it.
 
 - **Supply crossings simulated with corner passives.** The crossings script gave the ss run at
   1.98 V and 0 C high-resistance poly and MIM, and the ff run at 1.62 V and 70 C low ones, so
@@ -218,7 +242,8 @@ estimate (spicla/noise.py) for the noise of a held sample.
   constant 0.84 us from the decay between 10% and 0.3% of the step (model bench, sign-off run of
   11:57 UTC, extracted OTA).
 - **Noise over the stretch limit at 70 C.** The estimate gives 156.1 uV rms at ss_hot and 155.8
-  uV at ff_hot against 150 uV (sign-off run of 11:12 UTC). kT/C of the two 2 pF capacitors is
+  uV at ff_hot against 150 uV (sign-off run of 11:12 UTC, extracted OTA), and 155.7 and 154.9 uV
+  with every leaf extracted (sign-off run of 18:00 UTC). kT/C of the two 2 pF capacitors is
   97 uV at 70 C, and the OTA's noise in hold 122 uV, where the budget allowed about 120 uV in all.
   The largest contributors are current sources whose noise goes straight into the output
   branches: M6 (15 to 19% of the output noise power), M7 (12 to 14%), the IB1 sources (12%) and
