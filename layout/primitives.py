@@ -117,9 +117,18 @@ def read_schematic(path, cell):
 
 # DEVICES
 
+def contact_length(length):
+    """Source and drain diffusion beside a gate of this length: keeps the three pins 0.425 apart."""
+    return max(0.5, 0.85 - length)
+
+
+def finger_width(length):
+    return 2 * contact_length(length) + length
+
+
 def mos_finger(draw, x, yb, width, length, lvt, pin_y, nets):
     """One finger, source left and drain right; returns its pins and right edge."""
-    contact = max(0.5, 0.85 - length)  # keeps the three pins 0.425 apart
+    contact = contact_length(length)
     yt = yb + width
     xs, xg, xd = x + contact / 2, x + contact + length / 2, x + 1.5 * contact + length
     draw.box(DIFF, x, yb, x + 2 * contact + length, yt)

@@ -17,7 +17,7 @@ import gdstk
 from primitives import (CAP_KEEPOUT, GRID, GROUP_GAP, MET1, MET2, MET2_LABEL, MET2_PIN, MET3, NSDM,
                         NWELL, PSDM, RES_HEAD, SPINE_PITCH, TAP_HALF, TAP_TO_DIFF, TAP_TO_RES,
                         TRACK_PITCH, UNIT_GAP, VIA1, VIA2, Drawing, dummy_resistors, finger_height,
-                        mim, mos_finger, read_schematic, resistor_array, snap, tap_strip)
+                        finger_width, mim, mos_finger, read_schematic, resistor_array, snap, tap_strip)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PORT_MARGIN = 2.0  # from the widest row to the first port spine
@@ -80,8 +80,7 @@ def owner(name):
 
 def finger_pitch(device):
     """Width of one finger of device with the space after it."""
-    length = device["params"]["l"]
-    return 2 * max(0.5, 0.85 - length) + length + UNIT_GAP
+    return finger_width(device["params"]["l"]) + UNIT_GAP
 
 
 def mos_row(draw, devices, kind, groups, x0, yb, rail):
