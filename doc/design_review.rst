@@ -105,7 +105,7 @@ its latest result, and every figure names its netlist. The runs are:
      - high
      - The Makefile builds build/venv (numpy, pytest, matplotlib, gdstk) for every target that needs it; ``.ci/run`` only checks the system packages and tools.
      - ``make sim`` and ``.ci/run`` in a clean clone with an empty HOME.
-     - ``.ci/run`` in a fresh clone with an empty HOME, started 17:22 UTC: all three configurations SIGNOFF PASS, in 43 min 31 s on 8 cores (``make test`` 2,611 s; 310 CPU minutes). That is over the 30 minutes CI aims at: the spicla rows took 35 min, because each transient on the five extracted leaves costs 12 to 31% more CPU than with the OTA alone extracted (trimmed, loops, supply and startup at tt, timed side by side), and the macro's own configuration adds 3 min. A second fresh clone of the final commit, started 19:18 UTC, passed in 40 min 12 s with the same figures in every values file. ``make sim`` in a fresh clone was last run before the leaves were drawn (1 min 21 s then).
+     - ``.ci/run`` in a fresh clone with an empty HOME, started 17:22 UTC: all three configurations SIGNOFF PASS, in 43 min 31 s on 8 cores (``make test`` 2,611 s; 310 CPU minutes). That is over the 30 minutes CI aims at: the spicla rows took 35 min, because each transient on the five extracted leaves costs 12 to 31% more CPU than with the OTA alone extracted (trimmed, loops, supply and startup at tt, timed side by side), and the macro's own configuration adds 3 min. Two more fresh clones after layout-script changes that left every GDS the same, started 19:18 and 20:04 UTC, passed in 40 min 12 s and 44 min 50 s with the same figures in every values file. ``make sim`` in a fresh clone was last run before the leaves were drawn (1 min 21 s then).
    * - M2-2
      - The function plot's title said "tt" whatever corner was run.
      - minor

@@ -53,8 +53,8 @@ periodic noise analysis. The four specification corners are joined by an own cor
 1.62 V, 0 C, high res and cap), where the start-up detector's release level is highest.
 
 In the CI run of 2026-12-24 (`.ci/run` in a fresh clone, started 17:22 UTC, 43 min 31 s on 8
-cores; again at 19:18 UTC on the final commit, 40 min 12 s, same figures) all three
-configurations give SIGNOFF PASS. Every binding row is met at every corner. The
+cores; again at 19:18 and 20:04 UTC after changes that left every layout the same, 40 and 45 min,
+same figures) all three configurations give SIGNOFF PASS. Every binding row is met at every corner. The
 trim chose code 7 at every corner but tt (code 6). The model's SNDR is 67.2 to 68.3 dB (limit 48)
 and its held outputs agree with the transistors' within 0.11 mV (limit 1 mV). The stretch row on
 noise is missed at 70 C (155.7 uV rms at ss_hot, limit 150) and is listed in signoff/pending, with
