@@ -52,8 +52,18 @@ $(VENV)/.installed:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# the three configurations side by side (the models one alone takes most of the time); each log
+# is printed whole once all have ended
 signoff: venv
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -69,7 +79,7 @@ layout: venv
 	$(PYTHON) layout/spicla_sh.py
 
 layout-plot: layout
-	$(PYTHON) layout/plot.py build/layout/ota.gds doc/ota_layout.png
+	$(PYTHON) layout/plot.py build/layout/spicla_ota.gds doc/ota_layout.png
 	$(PYTHON) layout/plot.py build/layout/spicla_sh.gds doc/spicla_sh_layout.png
 
 # LEF: the committed abstract views follow the built ones (signoff's rebuilt check compares them)
@@ -84,6 +94,7 @@ sizing: gmid
 	$(PYTHON) sizing/ota.py
 	$(PYTHON) sizing/switches.py
 	$(PYTHON) sizing/clkgen.py
+	$(PYTHON) sizing/antenna.py
 
 # BLOCK BENCHES at every corner (figures only; no row judges them)
 blocks: venv

@@ -41,7 +41,8 @@ Cln outn 0 5p
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2)
-tran 10n 1051u 0 100n
+* 500 ns step bound: held values as with a 100 ns bound, within 1 uV
+tran 10n 1051u 0 500n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_singlescale

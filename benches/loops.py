@@ -23,11 +23,11 @@ Iref vdd iref 100n
 Vcm vcm 0 {{vdd/2}}
 Rip vcm inp 1k
 Rin vcm inn 1k
-Xbias vdd 0 iref vbn vbp vbcm bias
-Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b clkgen
-Xsh vdd 0 inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b sampler
-Xota vdd 0 rn rp outp outn vbn vbp cmr t0 t1 t2 ota
-Xcm vdd 0 outp outn vcm vbcm cmd p1 p1b p2 p2b cmfb
+Xbias vdd 0 iref vbn vbp vbcm spicla_bias
+Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b spicla_clkgen
+Xsh vdd 0 inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b spicla_sampler
+Xota vdd 0 rn rp outp outn vbn vbp cmr t0 t1 t2 spicla_ota
+Xcm vdd 0 outp outn vcm vbcm cmd p1 p1b p2 p2b spicla_cmfb
 Clp outp 0 5p
 Cln outn 0 5p
 
@@ -108,7 +108,8 @@ def mismatch_at_code7(header, cells, run, vdd):
     import ota_loops  # noqa: E402
 
     levels = [0.0] * sh.WARMUP + [sh.FS, -sh.FS]
-    for seed in MISMATCH_SEEDS:
+
+    def seed_run(seed):
         seeded = mismatch_header(header, seed)
         work = run / f"mismatch{seed}"
         kit.run_deck(ota_loops.deck(seeded, cells, 7), work / "ota")
@@ -116,8 +117,10 @@ def mismatch_at_code7(header, cells, run, vdd):
         kit.run_deck(f"* loops, code 7, seed {seed}\n{seeded}{cells}{circuit(7)}{control(vdd)}", work)
         worst = min(loop_margins(work, name)[0][0] for name, _, _ in CASES)
         sh_cells = sh.with_cells(cells, sh.SH_CELLS)
-        record = sh.simulate(seeded, sh_cells, levels, 7, False, work / "step")
-        overshoot = max(sh.step_overshoot(record, s) for s in record.judged(levels))
+        record = sh.simulate(seeded, sh_cells, levels, 7, False, work / "step", tmax=sh.TMAX_HELD)
+        return loop, worst, max(sh.step_overshoot(record, s) for s in record.judged(levels))
+
+    for seed, (loop, worst, overshoot) in zip(MISMATCH_SEEDS, sh.parallel(seed_run, MISMATCH_SEEDS)):
         print(f"mismatch seed {seed}, code 7, {MISMATCH_CORNER}: L {loop:.3f}, "
               f"differential margin {worst:.1f} deg, step overshoot {overshoot:.2f} %")
         print(f"ppfb_loop_gain_mc = {loop:.4g}")
@@ -130,10 +133,12 @@ def main():
     header, run, vdd = env.header, env.run, env.vdd
     cells = env.leaves
 
-    for code in range(8):
-        work = run / f"code{code}"
+    def code_run(code):
         deck = f"* loops, code {code}\n{header}{cells}{circuit(code)}{control(vdd)}"
-        log = kit.run_deck(deck, work)
+        return kit.run_deck(deck, run / f"code{code}")
+
+    for code, log in enumerate(sh.parallel(code_run, range(8))):
+        work = run / f"code{code}"
         printed = dict(kit.figures(log))
         for name, _, _ in CASES:
             (pm_diff, f_diff), (pm_cm, f_cm) = loop_margins(work, name)

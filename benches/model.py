@@ -1,4 +1,4 @@
-"""Real-number model at one corner: parameters from block runs, then agreement, SNDR and SFDR."""
+"""Real-number model at one corner: parameters from block runs, then agreement, trajectory, SNDR and SFDR."""
 
 import numpy as np
 
@@ -23,20 +23,23 @@ def block_parameters(record, samples):
     transfer = model.fit_transfer([s.vin for s in samples], [s.held for s in samples])
 
     # slowest of the two full-scale holds
-    slews, taus = [], []
-    for sample in (samples[0], samples[-1]):
-        t, v = record.hold(sample)
-        slew, tau = model.fit_settling(t, v, final=sample.held)
-        slews.append(slew)
-        taus.append(tau)
-        print(f"hold step to {sample.held:+.4f} V: slew {slew:.3f} V/us, tau {tau:.3f} us")
+    holds = [(record.hold(sample), sample.held) for sample in (samples[0], samples[-1])]
+    slews, taus = zip(*(model.fit_settling(t, v, final=final) for (t, v), final in holds))
+    slew, tau = min(slews), max(taus)
+    knees, delays = [], []
+    for ((t, v), final), own_slew, own_tau in zip(holds, slews, taus):
+        knee, delay = model.fit_onset(t, v, final, slew, tau)
+        knees.append(knee)
+        delays.append(delay)
+        print(f"hold step to {final:+.4f} V: slew {own_slew:.3f} V/us, tau {own_tau:.3f} us; "
+              f"at the slowest slew and tau, knee {knee * 1e3:.1f} mV, delay {delay:.0f} ns")
 
     reset = [np.interp(s.t_sample - RESET_READ_S, record.t, record.vout) for s in samples]
     out_cm = [np.interp(s.t_end - shrecord.GUARD_S, record.t, record.out_cm) for s in samples]
     hold_start = [s.t_hold - clock_fall(s) for s in samples]
-    return transfer, {"slew_v_per_us": min(slews), "tau_us": max(taus),
-                      "reset_v": float(np.median(reset)), "out_cm_v": float(np.mean(out_cm)),
-                      "hold_start_ns": float(np.median(hold_start)) * 1e9}
+    return transfer, {"slew_v_per_us": slew, "tau_us": tau, "class_ab_knee_v": max(knees),
+                      "response_delay_ns": max(delays), "reset_v": float(np.median(reset)),
+                      "out_cm_v": float(np.mean(out_cm)), "hold_start_ns": float(np.median(hold_start)) * 1e9}
 
 
 def main():
@@ -44,7 +47,7 @@ def main():
     cells = sh.with_cells(env.leaves, sh.SH_CELLS)
 
     # TRIM SEARCH
-    result = sh.trim_search(env, cells)
+    result, _ = sh.trim_search(env, cells)
     code = result.code
     print(f"trim code {code}")
 
@@ -54,11 +57,12 @@ def main():
     record, estimate, transistor = sh.parallel(lambda run: run(), [
         lambda: sh.simulate(env.header, cells, points, code, False, env.run / "points", "model parameters"),
         lambda: noise.estimate(env.header, env.leaves, env.run / "noise", code=code),
-        lambda: sh.simulate(env.header, cells, ramp, code, False, env.run / "ramp", "model agreement"),
+        lambda: sh.simulate(env.header, cells, ramp, code, False, env.run / "ramp", "model agreement",
+                            tmax=sh.TMAX_WAVE),
     ])
     transfer, dynamics = block_parameters(record, record.judged(points))
     print(f"noise estimate from .noise (ngspice has no periodic noise analysis): "
-          f"{estimate.total_vrms * 1e6:.1f} uV rms input-referred, of which kT/C {estimate.ktc_vrms * 1e6:.1f} uV")
+          f"{estimate.total_vrms * 1e6:.1f} uV rms input-referred")
 
     # PARAMETERS
     # The trim search gives every code's gain error at 1.8 V and 27 C; the corner's own run fixes
@@ -80,12 +84,33 @@ def main():
     # AGREEMENT ON THE RAMP AND THE FULL-SCALE STEPS
     binary = model.compile_model(env.run / "icarus")
     judged = transistor.judged(ramp)
-    _, model_held = model.run_model(binary, path, env.run / "icarus", "ramp", code, env.vdd, levels=ramp)
+    _, model_held, model_trajectory = model.run_model(
+        binary, path, env.run / "icarus", "ramp", code, env.vdd, levels=ramp,
+        instants_ns=model.model_instants_ns(parameters.hold_start_ns))
     model_held = model_held[WARMUP:]
     for sample, value in zip(judged, model_held):
         print(f"vin {sample.vin:+.5f} V: transistors {sample.held:+.6f} V, model {value:+.6f} V, "
               f"difference {(value - sample.held) * 1e3:+.3f} mV")
     agreement = model.agreement_mv(model_held, [s.held for s in judged])
+
+    # TRAJECTORY ON THE FULL-SCALE REVERSALS
+    # each side read from its own p2 rising edge, and both 6 us after clk falls
+    reversals = judged[-len(REVERSALS):]
+    for before, sample in zip(judged[-len(REVERSALS) - 1:], reversals):
+        if abs(abs(sample.vin) - FS) > 0.01 or abs(sample.vin + before.vin) > 0.02:
+            raise RuntimeError(f"sample at {sample.t_sample:.6g} s is no full-scale reversal: "
+                               f"{before.vin:+.5f} V, then {sample.vin:+.5f} V")
+    transistor_trajectory = [model.transistor_trajectory(transistor.t, transistor.vout, sample, clock_fall(sample))
+                             for sample in reversals]
+    model_trajectory = model_trajectory[-len(REVERSALS):]
+    differences = model.trajectory_differences_mv(model_trajectory, transistor_trajectory)
+    for sample, transistor_row, model_row, difference_row in zip(
+            reversals, transistor_trajectory, model_trajectory, differences):
+        for instant, transistor_value, model_value, difference in zip(
+                model.INSTANTS, transistor_row, model_row, difference_row):
+            print(f"reversal to {sample.vin:+.5f} V, {instant}: transistors {transistor_value:+.6f} V, "
+                  f"model {model_value:+.6f} V, difference {difference:+.3f} mV")
+    trajectory = model.trajectory_mv(model_trajectory, transistor_trajectory)
 
     # COHERENT SINE WITH NOISE
     _, held = model.run_model(binary, path, env.run / "icarus", "sine", code, env.vdd,
@@ -94,6 +119,7 @@ def main():
           f"{model.SINE_AMPLITUDE} V peak differential, noise on, seed {SEED}")
 
     print(f"agreement_mv = {agreement:.4g}")
+    print(f"trajectory_mv = {trajectory:.4g}")
     print(f"sndr_db = {measure.sndr_db(held):.4g}")
     print(f"sfdr_db = {measure.sfdr_db(held):.4g}")
 

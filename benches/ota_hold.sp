@@ -21,11 +21,11 @@ Rip cms inp 1k
 Rin cms inn 1k
 
 * THE S/H AS IN cells/spicla_sh.spice
-Xbias vdd 0 iref vbn vbp vbcm bias
-Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b clkgen
-Xsh vdd 0 inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b sampler
-Xota vddo 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 ota
-Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b cmfb
+Xbias vdd 0 iref vbn vbp vbcm spicla_bias
+Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b spicla_clkgen
+Xsh vdd 0 inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b spicla_sampler
+Xota vddo 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 spicla_ota
+Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b spicla_cmfb
 Clp outp 0 5p
 Cln outn 0 5p
 .ic v(cmfb)=0.55 v(outp)={vdd/2} v(outn)={vdd/2}
@@ -36,8 +36,9 @@ Cln outn 0 5p
 * mode is read 0.5 us before the hold ends, and one period earlier to show the drift.
 .control
 save v(outp) v(outn) v(vcm) vota#branch
+* 500 ns step bound: common mode and current as with a 100 ns bound, within 0.1 mV and 1 nA
 foreach code 7 0
-  tran 10n 301u 0 100n
+  tran 10n 301u 0 500n
   let cm = (v(outp) + v(outn))/2 - v(vcm)
   meas tran cm_end find cm at=299.5u
   meas tran cm_before find cm at=249.5u

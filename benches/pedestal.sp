@@ -28,7 +28,8 @@ Cln outn 0 5p
 * and the pedestal to within a few microvolts.
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2)
-tran 10n 401u 0 100n
+* 500 ns step bound: the pedestal as with a 100 ns bound, within 0.1 uV
+tran 10n 401u 0 500n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_singlescale

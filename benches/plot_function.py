@@ -23,10 +23,11 @@ def conditions(run):
     # each cell's netlist opens with "* NAME" or "* NAME, extracted by Magic"
     cells = re.findall(r"^\* (\w+)(.*)\n\.subckt (\w+)", (run / "cells.spice").read_text(), re.M | re.I)
     cells = [(name, note) for name, note, subckt in cells if name.lower() == subckt.lower()]
-    if "ota" not in [name for name, _ in cells]:
+    if "spicla_ota" not in [name for name, _ in cells]:
         raise ValueError(f"no OTA in {run / 'cells.spice'}")
     extracted = [name for name, note in cells if "extracted" in note]
-    names = ", ".join(n.upper() if n == "ota" else n for n in extracted)
+    blocks = [name.removeprefix("spicla_") for name in extracted]
+    names = ", ".join(block.upper() if block == "ota" else block for block in blocks)
     if "spicla_sh" in extracted:
         netlist = "whole macro extracted"
     elif extracted and len(extracted) == len(cells):

@@ -20,6 +20,12 @@ WARMUP = 4
 SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
 SH_CELLS = ("spicla_sh",)  # the top's wiring, over the leaves that signoff gives
 TRIM_VDD, TRIM_TEMP = 1.8, 27
+# transient step bounds: 50 ns where a settling waveform is fitted (the model's block runs);
+# 100 ns where one is read (settling time, trajectories), within 0.05 us; 500 ns where only held
+# values and the step's peak are read, within 1 uV and 0.01% of the 50 ns run in 40% less CPU
+TMAX = "50n"
+TMAX_WAVE = "100n"
+TMAX_HELD = "500n"
 # ngspice runs of one bench at a time, each on one thread: the trim search's eight transients
 # are independent, and a fault reruns one corner alone with the other cores idle
 WORKERS = 4
@@ -66,7 +72,7 @@ def stimulus(levels):
     return "\n".join(f"+ {t:g}u {v:g}" for t, v in points)
 
 
-def deck(header, cells, levels, code, trim_conditions, title="trimmed bench"):
+def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX):
     conditions = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if trim_conditions else ""
     stop = PERIOD_US * len(levels) + 1
     return f"""* {title}, code {code}
@@ -89,7 +95,7 @@ Cln outn 0 5p
 .ic v(xdut.cmfb)=0.55 v(outp)={{vdd/2}} v(outn)={{vdd/2}}
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2) v(xdut.sump) v(xdut.sumn) v(vcm)
-tran 10n {stop:g}u 0 50n
+tran 10n {stop:g}u 0 {tmax}
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let sump = v(xdut.sump) - v(vcm)
@@ -125,8 +131,8 @@ class Record:
         return shrecord.hold_record(self.t, self.vout, sample)
 
 
-def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench"):
-    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title), work)
+def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench", tmax=TMAX):
+    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title, tmax), work)
     vdd = TRIM_VDD if trim_conditions else float(os.environ["SIGNOFF_VDD"])
     return Record(work, vdd)
 
@@ -142,35 +148,62 @@ def settle_time(record, sample):
     return measure.settle_time(t, v, t[0], SETTLE_TOL, final=sample.held) + (t[0] - sample.t_hold)
 
 
-class Tester:
-    """The trim procedure's tester: one transient per code at 1.8 V and 27 C, run on first use."""
+def reset_recovery(record, previous, sample):
+    """From the end of the previous hold (the reset phase starts) until the output stays within
+    SETTLE_TOL of its level when p1a falls."""
+    keep = (record.t >= previous.t_end) & (record.t <= sample.t_sample)
+    t, v = record.t[keep], record.vout[keep]
+    return measure.settle_time(t, v, t[0], SETTLE_TOL)
 
-    LEVELS = [0.0] * WARMUP + list(TRIM_INPUTS) + [FS, -FS]
+
+class Tester:
+    """The trim procedure's tester: one transient per code at 1.8 V and 27 C, run on first use.
+    The input changes in the middle of a hold, and the held value moves with it (feedthrough),
+    so each input is read on a hold during which it stays: the first on the warm-up's last hold
+    but one, the second on its first of two. The two warm-up holds before that reading give
+    the bench's resolution of a reading, and the last warm-up hold the feedthrough."""
+
+    LEVELS = [TRIM_INPUTS[0]] * WARMUP + [TRIM_INPUTS[1], TRIM_INPUTS[1], FS, -FS]
+    READ = {TRIM_INPUTS[0]: WARMUP - 2, TRIM_INPUTS[1]: WARMUP}  # among all samples
+    STEPS = WARMUP + 2  # samples from here on are the full-scale steps
 
     def __init__(self, header, cells, run):
         self.header, self.cells, self.run, self.records = header, cells, run, {}
 
-    def _record(self, code):
+    def _samples(self, code):
+        """Every sample of the code's transient, warm-up included."""
         if code not in self.records:
-            self.records[code] = simulate(self.header, self.cells, self.LEVELS, code, True,
-                                          self.run / f"trim{code}")
-        return self.records[code].judged(self.LEVELS)
+            record = simulate(self.header, self.cells, self.LEVELS, code, True, self.run / f"trim{code}",
+                              tmax=TMAX_HELD)
+            record.judged(self.LEVELS)  # the count of samples
+            self.records[code] = record
+        return self.records[code].samples
 
     def prefetch(self, codes):
         """Simulate the codes side by side; the search then reads them in its own order."""
-        parallel(self._record, codes)
+        parallel(self._samples, codes)
 
     def held(self, code, vin):
-        index = TRIM_INPUTS.index(vin)
-        return self._record(code)[index].held
+        return self._samples(code)[self.READ[vin]].held
+
+    def repeatability(self, code):
+        """|difference| of two consecutive holds of the first input, nothing changing (V)."""
+        before, read = self._samples(code)[self.READ[TRIM_INPUTS[0]] - 1:self.READ[TRIM_INPUTS[0]] + 1]
+        return abs(read.held - before.held)
+
+    def feedthrough(self, code):
+        """Change of a held value when the input steps during its hold, per volt of the step."""
+        read, moved = self._samples(code)[self.READ[TRIM_INPUTS[0]]:self.READ[TRIM_INPUTS[0]] + 2]
+        return abs(moved.held - read.held) / abs(TRIM_INPUTS[1] - TRIM_INPUTS[0])
 
     def overshoot(self, code):
-        steps = self._record(code)[len(TRIM_INPUTS):]
+        steps = self._samples(code)[self.STEPS:]
         return max(step_overshoot(self.records[code], sample) for sample in steps)
 
 
 def trim_search(env, cells):
-    """The trim procedure on simulated readings at 1.8 V and 27 C on the corner's process."""
+    """The trim procedure on simulated readings at 1.8 V and 27 C on the corner's process, with
+    its tester (for the readings' resolution and memory)."""
     tester = Tester(env.header, cells, env.run)
     tester.prefetch(trim.CODES)
-    return trim.search(tester, inputs=TRIM_INPUTS)
+    return trim.search(tester, inputs=TRIM_INPUTS), tester

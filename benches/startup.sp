@@ -43,7 +43,8 @@ Cln outn 0 5p
 * No .ic: uic starts every node at 0 V. The record runs 30 clock periods past the ramp.
 .control
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2)
-tran 10n 1601u 0 100n uic
+* 500 ns step bound: the same valid cycle as with a 100 ns bound
+tran 10n 1601u 0 500n uic
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_singlescale

@@ -3,7 +3,7 @@ Spicla start-up detector: trip of each sense device, release level of both, marg
 * SUPPLY, REFERENCE, INPUTS AT VCM, CODE 7
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias vdd 0 iref vbn vbp vbcm bias
+Xbias vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {vdd/2}
 
 * OUTPUTS FORCED
@@ -13,7 +13,7 @@ Vcm vcm 0 {vdd/2}
 Vsp outp 0 0
 Vsn sn 0 0
 Eon outn sn outp 0 0
-Xdut vdd 0 vcm vcm outp outn vbn vbp vbcm vdd vdd vdd ota
+Xdut vdd 0 vcm vcm outp outn vbn vbp vbcm vdd vdd vdd spicla_ota
 
 * The pull-ups are on while gb is low; the trip is gb crossing vdd/2. Each sense device
 * alone must see the lowest output in operation (vdd/2 - 0.25 V at full scale). The

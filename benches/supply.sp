@@ -29,20 +29,21 @@ Clp outp 0 5p
 Cln outn 0 5p
 .ic v(xdut.cmfb)={0.3*vdd}
 
-* Eight settling periods, then four whole periods (two of each input sign) from one
-* rising clock edge to another. The average moves by under 1 nA after the sixth period.
+* Six settling periods, then two whole periods (one of each input sign) from one rising
+* clock edge to another. The average moves by under 1 nA after the sixth period.
 .control
 save vdd#branch
-tran 10n 600u 0 100n
-meas tran idd_code0 avg i(vdd) from=400u to=600u
+* 500 ns step bound: the average as with a 100 ns bound, within 0.1 nA
+tran 10n 400u 0 500n
+meas tran idd_code0 avg i(vdd) from=300u to=400u
 let idd = -idd_code0 * 1e6
 echo "code 0"
 echo "idd_ua = $&idd"
 
 alterparam trimhigh=1
 reset
-tran 10n 600u 0 100n
-meas tran idd_code7 avg i(vdd) from=400u to=600u
+tran 10n 400u 0 500n
+meas tran idd_code7 avg i(vdd) from=300u to=400u
 let idd = -idd_code7 * 1e6
 echo "code 7"
 echo "idd_ua = $&idd"

@@ -1,4 +1,4 @@
-"""Spicla bias layout: draws cells/bias.spice into build/layout/bias.gds.
+"""Spicla bias layout: draws cells/spicla_bias.spice into build/layout/spicla_bias.gds.
 
 Rows from the bottom: the NMOS reference diode and its mirror between dummies, with the CMFB
 replica; the reference filter (resistor between dummies, MIM); the PMOS diode and the CMFB
@@ -20,8 +20,8 @@ def rows_of(devices):
 
 
 def draw(schematic):
-    return build("bias", schematic, rows_of)
+    return build("spicla_bias", schematic, rows_of)
 
 
 if __name__ == "__main__":
-    main("bias", draw)
+    main("spicla_bias", draw)

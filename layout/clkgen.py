@@ -1,4 +1,4 @@
-"""Spicla clock generator layout: draws cells/clkgen.spice into build/layout/clkgen.gds.
+"""Spicla clock generator layout: draws cells/spicla_clkgen.spice into build/layout/spicla_clkgen.gds.
 
 Two pairs of NMOS and PMOS rows hold the stages in signal order: the Schmitt trigger, the
 buffer and the three delays with their capacitors in the lower pair, the non-overlap core, the
@@ -16,13 +16,16 @@ SPLIT = 5  # the delays in the lower pair of rows, the core, p1a gate and driver
 
 
 def stage_of(name):
-    return re.fullmatch(r"X(?:M(ST|CK|[A-Z])|C([A-Z]))\d*", name)
+    return re.fullmatch(r"X(?:M(ST|CK|[A-Z])|C([A-Z])|D(ST))\d*", name)
 
 
 def rows_of(devices):
     def stage(kind, label):
-        return [name for name in devices if devices[name]["model"].split("__")[-1].startswith(kind)
-                and label in stage_of(name).groups()]
+        # the input's antenna diode stands on the substrate, in the NMOS row
+        kinds = (kind, "diode") if kind == "nfet" else (kind,)
+        return [name for name in devices if devices[name]["model"].split("__")[-1].startswith(kinds)
+                and label in stage_of(name).groups()
+                for _ in range(int(devices[name]["params"].get("nf", 1)))]
 
     rows = []
     for labels in (STAGES[:SPLIT], STAGES[SPLIT:]):
@@ -37,8 +40,8 @@ def rows_of(devices):
 
 
 def draw(schematic):
-    return build("clkgen", schematic, rows_of)
+    return build("spicla_clkgen", schematic, rows_of)
 
 
 if __name__ == "__main__":
-    main("clkgen", draw)
+    main("spicla_clkgen", draw)

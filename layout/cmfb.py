@@ -1,4 +1,4 @@
-"""Spicla CMFB layout: draws cells/cmfb.spice into build/layout/cmfb.gds.
+"""Spicla CMFB layout: draws cells/spicla_cmfb.spice into build/layout/spicla_cmfb.gds.
 
 The sense capacitors C4 take the ends of the capacitor row, common centroid about its middle,
 with the four refresh capacitors C3 between them. Above them, the NMOS and the PMOS halves of
@@ -30,8 +30,8 @@ def rows_of(devices):
 
 
 def draw(schematic):
-    return build("cmfb", schematic, rows_of, NEAR_TRACKS)
+    return build("spicla_cmfb", schematic, rows_of, NEAR_TRACKS)
 
 
 if __name__ == "__main__":
-    main("cmfb", draw)
+    main("spicla_cmfb", draw)

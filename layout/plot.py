@@ -1,4 +1,4 @@
-"""Picture of a GDS layout, layer by layer (doc/ota_layout.png from build/layout/ota.gds)."""
+"""Picture of a GDS layout, layer by layer (doc/ota_layout.png from build/layout/spicla_ota.gds)."""
 
 import argparse
 

@@ -26,8 +26,13 @@ MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
+DIODE_MARK = (81, 23)
 RPM = (86, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
@@ -155,7 +160,31 @@ def mos_finger(draw, x, yb, width, length, lvt, pin_y, nets):
     return pins, x + 2 * contact + length
 
 
+def diode(draw, x, yb, device, pin_y, net):
+    """n+ diffusion diode to the substrate (diode_pw2nd), drawn square as its area gives; the row's
+    nsdm covers it. Returns its cathode pin and right edge."""
+    side = snap(device["params"]["area"] ** 0.5)
+    if abs(4 * side - device["params"]["perim"]) > 1e-3:
+        raise ValueError(f"diode of area {device['params']['area']} is drawn square: perimeter {4 * side:g}")
+    draw.box(DIFF, x, yb, x + side, yb + side)
+    draw.box(DIODE_MARK, x, yb, x + side, yb + side)
+    xc = x + side / 2
+    count = max(1, int((side - 0.12 + 0.17) / 0.34 + 1e-6))
+    first = yb + (side - (2 * count - 1) * 0.17) / 2
+    for k in range(count):
+        draw.box(LICON, xc - 0.085, first + 0.34 * k, xc + 0.085, first + 0.34 * k + 0.17)
+    draw.box(LI, xc - 0.085, first - 0.08, xc + 0.085, pin_y + 0.085)
+    draw.pin_stack(xc, pin_y)
+    return [(xc, pin_y, net)], x + side
+
+
+def is_diode(device):
+    return "__diode_" in device["model"]
+
+
 def finger_height(device):
+    if is_diode(device):
+        return snap(device["params"]["area"] ** 0.5)
     return device["params"]["w"] / device["params"].get("nf", 1)
 
 

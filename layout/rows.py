@@ -16,11 +16,12 @@ import gdstk
 
 from primitives import (CAP_KEEPOUT, GRID, GROUP_GAP, MET1, MET2, MET2_LABEL, MET2_PIN, MET3, NSDM,
                         NWELL, PSDM, RES_HEAD, SPINE_PITCH, TAP_HALF, TAP_TO_DIFF, TAP_TO_RES,
-                        TRACK_PITCH, UNIT_GAP, VIA1, VIA2, Drawing, dummy_resistors, finger_height,
-                        finger_width, mim, mos_finger, read_schematic, resistor_array, snap, tap_strip)
+                        TRACK_PITCH, UNIT_GAP, VIA1, VIA2, Drawing, diode, dummy_resistors, finger_height,
+                        finger_width, is_diode, mim, mos_finger, read_schematic, resistor_array, snap, tap_strip)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PORT_MARGIN = 2.0  # from the widest row to the first port spine
+SPINE_REACH = 40.0  # an inner net's spine may stand this far beyond its pins, past MIM units
 
 
 @dataclass
@@ -33,8 +34,8 @@ class Resistors:
 
 @dataclass(frozen=True)
 class Dummy:
-    """A finger shaped like device like, its gate, source and drain on the row's rail: the
-    matched fingers beside it see the same surroundings as those inside the group. netgen drops
+    """A finger or MIM unit shaped like device like, its terminals on the row's rail: the
+    matched devices beside it see the same surroundings as those inside the group. netgen drops
     it as a shorted dummy, so the schematic does not list it."""
     like: str
 
@@ -48,7 +49,7 @@ class Block:
 # ROWS
 
 def passive_row(draw, devices, items, x0, yb, rail):
-    """Resistor arrays and square MIMs (by name) side by side from x0."""
+    """Resistor arrays and square MIMs (by name, or a Dummy shaped like one) side by side from x0."""
     x, top, pins, gap = x0, yb, [], 0.0
     for item in items:
         if isinstance(item, Resistors):
@@ -63,10 +64,13 @@ def passive_row(draw, devices, items, x0, yb, rail):
             top = max(top, yb + item.body + 2 * RES_HEAD)
             gap = 0.92 + GROUP_GAP
         else:
-            size, length = devices[item]["params"]["w"], devices[item]["params"]["l"]
+            name = owner(item)
+            size, length = devices[name]["params"]["w"], devices[name]["params"]["l"]
             if length != size:
-                raise ValueError(f"{item}: only square MIMs are drawn")
-            new, right, cap_top = mim(draw, x, yb, size, *devices[item]["nodes"][:2])
+                raise ValueError(f"{name}: only square MIMs are drawn")
+            # a dummy unit has both plates on the row's rail
+            plates = [rail] * 2 if isinstance(item, Dummy) else devices[name]["nodes"][:2]
+            new, right, cap_top = mim(draw, x, yb, size, *plates)
             top = max(top, cap_top)
             gap = CAP_KEEPOUT
         pins += new
@@ -80,6 +84,8 @@ def owner(name):
 
 def finger_pitch(device):
     """Width of one finger of device with the space after it."""
+    if is_diode(device):
+        return finger_height(device) + UNIT_GAP
     return finger_width(device["params"]["l"]) + UNIT_GAP
 
 
@@ -95,6 +101,14 @@ def mos_row(draw, devices, kind, groups, x0, yb, rail):
                 x += name
                 continue
             device = devices[owner(name)]
+            if is_diode(device):
+                # an antenna diode stands on the substrate row, its anode the row's tap
+                if kind != "n" or device["nodes"][0] != rail:
+                    raise ValueError(f"{name}: a diode to the substrate stands in an n row on {rail}")
+                new, right = diode(draw, x, yb, device, pin_y, device["nodes"][1])
+                pins += new
+                x = right + UNIT_GAP
+                continue
             if device["model"].split("__")[-1][:4] != ("pfet" if kind == "p" else "nfet"):
                 raise ValueError(f"{owner(name)} is in a row of the other type")
             if device["nodes"][3] != rail:
@@ -127,6 +141,8 @@ def placed_devices(plan):
                 names += [name for name in group.columns if name]
             elif isinstance(group, str):
                 names.append(group)
+            elif isinstance(group, Dummy):
+                continue
             else:
                 names += [name for name in group if isinstance(name, str)]
     return names
@@ -136,7 +152,8 @@ def build(cell, schematic, plan_of, near_tracks=(), paired=None):
     """Draws subcircuit cell of schematic row by row from the bottom. plan_of(devices) gives the
     rows as (kind, groups): kind "n" or "p" with groups of finger owners, or "passive" with
     Resistors and MIM names; (kind, groups, "right") ends the row under the widest one's end,
-    near the port spines. near_tracks take the lowest tracks of every channel in that order;
+    near the port spines, and (kind, groups, align, tracks) orders that row's channel by tracks
+    instead of near_tracks. near_tracks take the lowest tracks of every channel in that order;
     a net in paired places its spine beside its partner's."""
     ports, devices = read_schematic(schematic, cell)
     plan = plan_of(devices)
@@ -150,13 +167,15 @@ def build(cell, schematic, plan_of, near_tracks=(), paired=None):
               for (kind, groups, *_), rail in zip(plan, rails)]
     rows, y = [], 0.0
     for index, (kind, groups, *align) in enumerate(plan):
-        x0 = max(widths) - widths[index] if align == ["right"] else 0.0
+        x0 = max(widths) - widths[index] if align[:1] == ["right"] else 0.0
         pins, x1, pin_y = draw_row(draw, devices, kind, groups, x0, y, rails[index])
         tap_strip(draw, x0, x1, y, kind == "p")
         # channel above: a track a net in order of first pin, the next row's rail on top
         next_rail = rails[index + 1] if index + 1 < len(plan) else None
         nets = list(dict.fromkeys(net for _, _, net in sorted(pins)))
-        nets.sort(key=lambda net: near_tracks.index(net) if net in near_tracks else len(near_tracks))
+        # a (kind, groups, align, tracks) row orders its own channel
+        order = plan[index][3] if len(plan[index]) > 3 else near_tracks
+        nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         tracks = {}
         for net in nets:
             if net != next_rail:
@@ -178,7 +197,7 @@ def overlaps(box, boxes, margin):
                for b in boxes)
 
 
-def place_spine(net, segments, pins, met2, met3, target=None):
+def place_spine(net, segments, pins, met2, met3, limit, target=None):
     """x of a met3 spine for an inner net that spans channels: as near the middle of its pins as
     its landings (via1, met2 pad, via2 on each track) stay clear of other met2 and its met3 of
     other spines and of the MIMs. Each track then runs only to the spine, not to the block's edge."""
@@ -188,9 +207,9 @@ def place_spine(net, segments, pins, met2, met3, target=None):
     low = min(s[1] for s in segments)
     high = max(s[2] for s in segments)
     ys = sorted({s[0] for s in segments})
-    for step in range(int(2 * (high - low + 10) / GRID) + 2):
+    for step in range(int(2 * (high - low + 2 * SPINE_REACH) / GRID) + 2):
         x = snap(target + (step + 1) // 2 * GRID * (1 if step % 2 else -1))
-        if not low - 5 <= x <= high + 5:
+        if not low - SPINE_REACH <= x <= min(high + SPINE_REACH, limit - 0.17):
             continue
         pads = [(x - 0.14, y - 0.185, x + 0.14, y + 0.185) for y in ys]
         line = (x - 0.17, ys[0] - 0.17, x + 0.17, ys[-1] + 0.17)
@@ -244,7 +263,8 @@ def route(draw, rows, ports, paired):
     inner = [n for n in segments if len({s[0] for s in segments[n]}) > 1 and n not in ports]
     placed = {}
     for net in sorted(inner, key=lambda n: (n in paired, -len(segments[n]), n)):
-        x = place_spine(net, segments[net], pins, met2, met3, placed.get(paired.get(net)))
+        # inner met3 stays clear of the port spines, where the level above runs its stubs
+        x = place_spine(net, segments[net], pins, met2, met3, right - CAP_KEEPOUT, placed.get(paired.get(net)))
         placed[net] = x
         ys = sorted({s[0] for s in segments[net]})
         for segment in segments[net]:

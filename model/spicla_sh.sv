@@ -26,8 +26,10 @@ module spicla_sh #(
   real reset_v;               // differential output in the sample phase
   real out_cm_v;              // output common mode less vcm
   real slew_v_per_us;         // differential slew rate
-  real tau_us;                // linear settling time constant
+  real tau_us;                // small-signal settling time constant
+  real class_ab_knee_v;       // error above which the class AB stage speeds settling up
   real hold_start_ns;         // hold phase begins this long after clk falls
+  real response_delay_ns;     // output starts to move this long after the hold begins
   real noise_v_rms;           // input-referred noise of a held sample
 
   // OPTIONS
@@ -78,7 +80,9 @@ module spicla_sh #(
     read_entry(fd, path, "out_cm_v", out_cm_v);
     read_entry(fd, path, "slew_v_per_us", slew_v_per_us);
     read_entry(fd, path, "tau_us", tau_us);
+    read_entry(fd, path, "class_ab_knee_v", class_ab_knee_v);
     read_entry(fd, path, "hold_start_ns", hold_start_ns);
+    read_entry(fd, path, "response_delay_ns", response_delay_ns);
     read_entry(fd, path, "noise_v_rms", noise_v_rms);
     while (!$feof(fd)) begin
       line = "";
@@ -87,6 +91,8 @@ module spicla_sh #(
         $fatal(1, "spicla_sh: %s: unexpected entry after the last parameter: %s", path, line);
     end
     $fclose(fd);
+    if (slew_v_per_us <= 0.0 || tau_us <= 0.0 || class_ab_knee_v <= 0.0 || response_delay_ns < 0.0)
+      $fatal(1, "spicla_sh: %s: slew, tau and knee must be positive and the delay not negative", path);
   endtask
 
   initial begin
@@ -120,22 +126,27 @@ module spicla_sh #(
          + gain_cubic_per_v2 * vin ** 3                  // swing-dependent gain
          + pedestal_v + pedestal_even_per_v * vin ** 2;  // pedestal
     if (!noiseless) held = held + noise_v_rms * gaussian();
-    #(hold_start_ns) if (!clk) target = held;
+    #(hold_start_ns + response_delay_ns) if (!clk) target = held;
   end
 
   // RESET: the flip-around loop returns to its reset level while sampling
   always @(posedge clk) target = reset_v;
 
-  // SLEWING, THEN LINEAR SETTLING
+  // SLEWING, THEN CLASS AB SETTLING
+  // The class AB stage settles the error e at the rate (knee / tau) sinh(|e| / knee), at most the
+  // slew rate: linear with tau for small errors, faster for large ones. Over one step it solves
+  // tanh(|e| / 2 knee) = tanh(|e0| / 2 knee) exp(-t / tau).
   always #(STEP_NS) begin
-    real error;
+    real error, magnitude;
     error = target - vdiff;
-    if (error > slew_v_per_us * tau_us)
-      vdiff = vdiff + slew_v_per_us * STEP_NS / 1000.0;
-    else if (error < -slew_v_per_us * tau_us)
-      vdiff = vdiff - slew_v_per_us * STEP_NS / 1000.0;
+    magnitude = (error < 0.0) ? -error : error;
+    if (class_ab_knee_v / tau_us * $sinh(magnitude / class_ab_knee_v) > slew_v_per_us)
+      magnitude = magnitude - slew_v_per_us * STEP_NS / 1000.0;
     else
-      vdiff = target - error * $exp(-STEP_NS / 1000.0 / tau_us);
+      magnitude = 2.0 * class_ab_knee_v
+                * $atanh($tanh(magnitude / (2.0 * class_ab_knee_v)) * $exp(-STEP_NS / 1000.0 / tau_us));
+    if (magnitude < 0.0) magnitude = 0.0;
+    vdiff = (error < 0.0) ? target + magnitude : target - magnitude;
   end
 
   // OUTPUTS

@@ -1,4 +1,4 @@
-// Testbench of the Spicla model: drives a level list or a coherent sine and writes each held sample.
+// Testbench of the Spicla model: drives a level list or a coherent sine and writes held samples and trajectories.
 `timescale 1ns / 1ps
 
 module tb_spicla_sh;
@@ -62,13 +62,47 @@ module tb_spicla_sh;
   // CLOCK: high = sample, first half of each period
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
+  // TRAJECTORY: differential output at given times after each falling edge
+  // Each is read 1 ps late, so that a model update due at that very time has taken effect.
+  localparam real READ_DELAY_NS = 0.001;
+  real instants [0:15];
+  integer instant_count = 0;
+  integer trajectory_fd = 0;
+
+  task automatic read_instants(input string path);
+    integer fd;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tb: cannot open %s", path);
+    while ($fscanf(fd, "%f", value) == 1) begin
+      if (instant_count > 15) $fatal(1, "tb: more than 16 instants in %s", path);
+      if (value <= ((instant_count > 0) ? instants[instant_count - 1] : 0.0))
+        $fatal(1, "tb: instant %g ns in %s is not after the one before", value, path);
+      if (value > PERIOD_NS / 2.0 - 200.0)
+        $fatal(1, "tb: instant %g ns in %s is past the hold phase's reading", value, path);
+      instants[instant_count] = value;
+      instant_count = instant_count + 1;
+    end
+    if (!$feof(fd)) $fatal(1, "tb: unparsed entry after %0d instants in %s", instant_count, path);
+    $fclose(fd);
+    if (instant_count == 0) $fatal(1, "tb: no instant in %s", path);
+  endtask
+
+  always @(negedge clk)
+    if (trajectory_fd != 0) begin
+      #(instants[0] + READ_DELAY_NS) $fwrite(trajectory_fd, "%.9e", outp - outn);
+      for (int k = 1; k < instant_count; k++)
+        #(instants[k] - instants[k - 1]) $fwrite(trajectory_fd, " %.9e", outp - outn);
+      $fwrite(trajectory_fd, "\n");
+    end
+
   // HELD SAMPLES: input at the falling edge, output just before the rising edge
   integer out_fd;
   real sampled;
   always @(negedge clk) sampled = inp - inn;
 
   initial begin
-    string levels_path, held_path;
+    string levels_path, held_path, instants_path, trajectory_path;
     integer code_value;
     if (!$value$plusargs("held=%s", held_path)) $fatal(1, "tb: no +held=FILE");
     if (!$value$plusargs("code=%d", code_value)) $fatal(1, "tb: no +code=N");
@@ -83,6 +117,12 @@ module tb_spicla_sh;
     end else begin
       $fatal(1, "tb: no +levels=FILE or +sine_cycles=M");
     end
+    if ($value$plusargs("instants=%s", instants_path)) begin
+      read_instants(instants_path);
+      if (!$value$plusargs("trajectory=%s", trajectory_path)) $fatal(1, "tb: no +trajectory=FILE for the instants");
+      trajectory_fd = $fopen(trajectory_path, "w");
+      if (trajectory_fd == 0) $fatal(1, "tb: cannot write %s", trajectory_path);
+    end
     inp = vcm;
     inn = vcm;
     out_fd = $fopen(held_path, "w");
@@ -93,6 +133,7 @@ module tb_spicla_sh;
       $fdisplay(out_fd, "%.9e %.9e", sampled, outp - outn);
     end
     $fclose(out_fd);
+    if (trajectory_fd != 0) $fclose(trajectory_fd);
     $finish;
   end
 

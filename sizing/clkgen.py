@@ -17,97 +17,102 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from spicla import kit  # noqa: E402
 
-CELL = ROOT / "cells" / "clkgen.spice"
+CELL = ROOT / "cells" / "spicla_clkgen.spice"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 
 F_CLK = 20e3                 # one period 50 us
 LOADS = {"p1": 60e-15, "p1b": 60e-15, "p1a": 30e-15, "p1ab": 30e-15, "p2": 60e-15, "p2b": 60e-15}
-C_WIRE = 5e-15               # estimated wire per clock net (Cw_* in the cell)
+# wiring of each clock net in the drawn macro, the clock generator's own share included
+# (signoff extract signoff/spicla_sh.toml spicla_sh, totals of the flat netlist)
+WIRE = {"clk": 50e-15, "p1": 97e-15, "p1b": 120e-15, "p1a": 75e-15, "p1ab": 76e-15, "p2": 97e-15,
+        "p2b": 119e-15}
 C_NEXT = 2e-15               # gate inside the cell on each output (p1a gate, delay switch)
 T_RAMP = 61e-9               # delay ramp at tt; + ~2 ns of gates = 63 ns, near sqrt(20 ns x 200 ns)
-T_EDGE = 5e-9                # 10-90 % at ss_cold, a quarter of the 20 ns limit
+T_EDGE = 1e-9                # 10-90 % at ss_cold: the skew between a phase and its complement follows
+                             # the edges (1.9 ns with 2.3 ns edges on the drawn macro)
 W_MIN, L_N, L_P = 0.42, 0.15, 0.25
 W_STARVE, L_STARVE = 0.6, 20  # longest bin; W < 0.55 at L = 20 fails the ss model check
 L_RESTORE = 1                 # weak restore pull-down
 L_SCHMITT, L_HYSTERESIS = 2, 4
 SIDE_DELAY = 5.7              # C_d, derived in main from T_RAMP
-W_DRIVER_N, W_DRIVER_P = W_MIN, 1.68  # derived in main from T_EDGE and I_p = I_n
+DRIVERS = {"p1": (0.84, 3.78), "p1b": (0.97, 4.2), "p1a": (0.57, 2.52), "p1ab": (0.57, 2.52),
+           "p2": (0.84, 3.78), "p2b": (0.96, 4.2)}  # (nfet, pfet) W, derived in main from T_EDGE and I_p = I_n
 DRIVER_NAMES = {"p1": ("XMd5", "XMd6"), "p1b": ("XMd7", "XMd8"), "p1a": ("XMe5", "XMe6"),
                 "p1ab": ("XMe7", "XMe8"), "p2": ("XMf5", "XMf6"), "p2b": ("XMf7", "XMf8")}  # (pfet, nfet)
 
 # DEVICES: cell, instance, model, W, L, nf, reason (on the first of a group)
 DEVICES = [
-    ("clkgen", "XMst1", PFET, W_MIN, L_SCHMITT, 1, "L=2: slow-edge crowbar"),
-    ("clkgen", "XMst2", PFET, W_MIN, L_SCHMITT, 1, ""),
-    ("clkgen", "XMst3", PFET, W_MIN, L_HYSTERESIS, 1, "weak feedback, hysteresis"),
-    ("clkgen", "XMst4", NFET, W_MIN, L_SCHMITT, 1, ""),
-    ("clkgen", "XMst5", NFET, W_MIN, L_SCHMITT, 1, ""),
-    ("clkgen", "XMst6", NFET, W_MIN, L_HYSTERESIS, 1, ""),
-    ("clkgen", "XMck1", PFET, W_MIN, L_P, 1, "logic: minimum, pfet L=0.25 for leakage"),
-    ("clkgen", "XMck2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMa1", PFET, W_MIN, L_P, 1, "fast reset"),
-    ("clkgen", "XMa2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMa3", NFET, W_STARVE, L_STARVE, 1, "4.2 uA starve"),
-    ("clkgen", "XCa", NFET, SIDE_DELAY, SIDE_DELAY, 1, "250 fF: 61 ns ramp"),
-    ("clkgen", "XMa4", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMa5", NFET, W_MIN, L_RESTORE, 1, "weak: V_M 0.79 V, crowbar"),
-    ("clkgen", "XMa6", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMa7", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMb1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMb2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMb3", NFET, W_STARVE, L_STARVE, 1, ""),
-    ("clkgen", "XCb", NFET, SIDE_DELAY, SIDE_DELAY, 1, ""),
-    ("clkgen", "XMb4", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMb5", NFET, W_MIN, L_RESTORE, 1, ""),
-    ("clkgen", "XMc1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMc2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMc3", NFET, W_STARVE, L_STARVE, 1, ""),
-    ("clkgen", "XCc", NFET, SIDE_DELAY, SIDE_DELAY, 1, ""),
-    ("clkgen", "XMc4", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMc5", NFET, W_MIN, L_RESTORE, 1, ""),
-    ("clkgen", "XMn1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMn2", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMn3", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMn4", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMn5", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMn6", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMn7", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMn8", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMn9", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMn10", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMn11", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMn12", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMg1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMg2", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMg3", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMg4", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMg5", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMg6", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMd1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMd2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMd3", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMd4", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMd5", PFET, W_DRIVER_P, L_P, 1, "I_p ~ I_n"),
-    ("clkgen", "XMd6", NFET, W_DRIVER_N, L_N, 1, "0.8 ns into 67 fF"),
-    ("clkgen", "XMd7", PFET, W_DRIVER_P, L_P, 1, ""),
-    ("clkgen", "XMd8", NFET, W_DRIVER_N, L_N, 1, ""),
-    ("clkgen", "XMe1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMe2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMe3", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMe4", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMe5", PFET, W_DRIVER_P, L_P, 1, ""),
-    ("clkgen", "XMe6", NFET, W_DRIVER_N, L_N, 1, "0.5 ns into 37 fF"),
-    ("clkgen", "XMe7", PFET, W_DRIVER_P, L_P, 1, ""),
-    ("clkgen", "XMe8", NFET, W_DRIVER_N, L_N, 1, ""),
-    ("clkgen", "XMf1", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMf2", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMf3", PFET, W_MIN, L_P, 1, ""),
-    ("clkgen", "XMf4", NFET, W_MIN, L_N, 1, ""),
-    ("clkgen", "XMf5", PFET, W_DRIVER_P, L_P, 1, ""),
-    ("clkgen", "XMf6", NFET, W_DRIVER_N, L_N, 1, ""),
-    ("clkgen", "XMf7", PFET, W_DRIVER_P, L_P, 1, ""),
-    ("clkgen", "XMf8", NFET, W_DRIVER_N, L_N, 1, ""),
+    ("spicla_clkgen", "XMst1", PFET, W_MIN, L_SCHMITT, 1, "L=2: slow-edge crowbar"),
+    ("spicla_clkgen", "XMst2", PFET, W_MIN, L_SCHMITT, 1, ""),
+    ("spicla_clkgen", "XMst3", PFET, W_MIN, L_HYSTERESIS, 1, "weak feedback, hysteresis"),
+    ("spicla_clkgen", "XMst4", NFET, W_MIN, L_SCHMITT, 1, ""),
+    ("spicla_clkgen", "XMst5", NFET, W_MIN, L_SCHMITT, 1, ""),
+    ("spicla_clkgen", "XMst6", NFET, W_MIN, L_HYSTERESIS, 1, ""),
+    ("spicla_clkgen", "XMck1", PFET, W_MIN, L_P, 1, "logic: minimum, pfet L=0.25 for leakage"),
+    ("spicla_clkgen", "XMck2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMa1", PFET, W_MIN, L_P, 1, "fast reset"),
+    ("spicla_clkgen", "XMa2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMa3", NFET, W_STARVE, L_STARVE, 1, "4.2 uA starve"),
+    ("spicla_clkgen", "XCa", NFET, SIDE_DELAY, SIDE_DELAY, 1, "250 fF: 61 ns ramp"),
+    ("spicla_clkgen", "XMa4", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMa5", NFET, W_MIN, L_RESTORE, 1, "weak: V_M 0.79 V, crowbar"),
+    ("spicla_clkgen", "XMa6", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMa7", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMb1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMb2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMb3", NFET, W_STARVE, L_STARVE, 1, ""),
+    ("spicla_clkgen", "XCb", NFET, SIDE_DELAY, SIDE_DELAY, 1, ""),
+    ("spicla_clkgen", "XMb4", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMb5", NFET, W_MIN, L_RESTORE, 1, ""),
+    ("spicla_clkgen", "XMc1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMc2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMc3", NFET, W_STARVE, L_STARVE, 1, ""),
+    ("spicla_clkgen", "XCc", NFET, SIDE_DELAY, SIDE_DELAY, 1, ""),
+    ("spicla_clkgen", "XMc4", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMc5", NFET, W_MIN, L_RESTORE, 1, ""),
+    ("spicla_clkgen", "XMn1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMn2", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMn3", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMn4", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMn5", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMn6", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMn7", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMn8", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMn9", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMn10", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMn11", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMn12", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMg1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMg2", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMg3", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMg4", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMg5", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMg6", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMd1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMd2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMd3", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMd4", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMd5", PFET, DRIVERS["p1"][1], L_P, 2, "I_p ~ I_n, two fingers"),
+    ("spicla_clkgen", "XMd6", NFET, DRIVERS["p1"][0], L_N, 1, "1.0 ns into 159 fF"),
+    ("spicla_clkgen", "XMd7", PFET, DRIVERS["p1b"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMd8", NFET, DRIVERS["p1b"][0], L_N, 1, ""),
+    ("spicla_clkgen", "XMe1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMe2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMe3", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMe4", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMe5", PFET, DRIVERS["p1a"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMe6", NFET, DRIVERS["p1a"][0], L_N, 1, "1.0 ns into 107 fF"),
+    ("spicla_clkgen", "XMe7", PFET, DRIVERS["p1ab"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMe8", NFET, DRIVERS["p1ab"][0], L_N, 1, ""),
+    ("spicla_clkgen", "XMf1", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMf2", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMf3", PFET, W_MIN, L_P, 1, ""),
+    ("spicla_clkgen", "XMf4", NFET, W_MIN, L_N, 1, ""),
+    ("spicla_clkgen", "XMf5", PFET, DRIVERS["p2"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMf6", NFET, DRIVERS["p2"][0], L_N, 1, ""),
+    ("spicla_clkgen", "XMf7", PFET, DRIVERS["p2b"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMf8", NFET, DRIVERS["p2b"][0], L_N, 1, ""),
 ]
 
 
@@ -193,7 +198,7 @@ def main():
     # DRIVERS: nfet for I_on >= 0.8 C_L vdd / T_EDGE at ss_cold; pfet for I_p = I_n (skew)
     drivers = {}
     for net, c_gate in LOADS.items():
-        c_l = c_gate + C_WIRE + C_NEXT
+        c_l = c_gate + WIRE[net] + C_NEXT
         w_n = max(W_MIN, W_MIN * 0.8 * c_l * ss["vdd"] / T_EDGE / ss["i_n"])
         w_p = round(w_n * tt["i_n"] / tt["i_p"] / W_MIN) * W_MIN
         edge = 0.8 * c_l * ss["vdd"] / (ss["i_n"] * w_n / W_MIN)
@@ -204,7 +209,7 @@ def main():
     # SUPPLY: I = f vdd sum(C) over switched nodes; leakage from the off pfets at ff_hot
     gates = cell_gates()
     c_gates = sum(w * l for _, name, _, w, l, _, _ in DEVICES if gates[name] not in ("vdd", "vss")) * tt["cox"]
-    c_sw = sum(LOADS.values()) + C_WIRE * (len(LOADS) + 1) + c_gates + 1e-15 * len(DEVICES)
+    c_sw = sum(LOADS.values()) + sum(WIRE.values()) + c_gates + 1e-15 * len(DEVICES)
     print(f"supply at tt: I = f vdd C = {F_CLK * tt['vdd'] * c_sw * 1e9:.0f} nA for "
           f"{c_sw * 1e15:.0f} fF switched (gates {c_gates * 1e15:.0f} fF, ~1 fF drain per device); "
           f"limit 250 nA")

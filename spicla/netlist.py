@@ -3,6 +3,7 @@
 import re
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet\w*", re.I)
+DIODE_MODEL = re.compile(r"sky130_fd_pr__diode_\w*", re.I)
 
 
 def _lines(text):
@@ -27,6 +28,33 @@ def subckt(text, name):
         elif start is not None and words and words[0].lower() == ".ends":
             return lines[start:index + 1]
     raise ValueError(f"no subcircuit {name}")
+
+
+def ports(lines):
+    """Port names of a subcircuit's lines."""
+    words = lines[0].split()
+    if len(words) < 2 or words[0].lower() != ".subckt":
+        raise ValueError(f"not a subcircuit header: {lines[0]}")
+    return words[2:]
+
+
+def diode_areas(lines):
+    """{cathode net: area (um2)} of the kit diodes in a subcircuit's lines (anode, cathode, model)."""
+    areas = {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        models = [index for index, word in enumerate(words) if DIODE_MODEL.fullmatch(word)]
+        if not models:
+            continue
+        if models[0] != 3:
+            raise ValueError(f"diode line not understood: {line}")
+        values = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        try:
+            area = float(values["area"])
+        except (KeyError, ValueError):
+            raise ValueError(f"diode without a readable area: {line}") from None
+        areas[words[2]] = areas.get(words[2], 0.0) + area
+    return areas
 
 
 def without_subckt(text, name):

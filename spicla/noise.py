@@ -1,4 +1,4 @@
-"""Input-referred noise of the S/H: .noise in the hold configuration plus the sampled kT/C."""
+"""Input-referred noise of the S/H: .noise in the sampling and in the hold configuration."""
 
 import dataclasses
 import math
@@ -10,20 +10,23 @@ import numpy as np
 from spicla import kit
 from spicla.measure import _vector, read_wrdata
 
-BLOCKS = {"xbias": "bias", "xclk": "clkgen", "xsh": "sampler", "xota": "ota", "xcm": "cmfb"}
+BLOCKS = {"xbias": "spicla_bias", "xclk": "spicla_clkgen", "xsh": "spicla_sampler", "xota": "spicla_ota",
+          "xcm": "spicla_cmfb"}
 NOMINAL_CODE = 5
 CH = 2e-12  # hold capacitor per side, as drawn
-SAMPLINGS = 4  # two phases (p1, then p2 at the hold start) on two sides
+SAMPLINGS = 2  # p1a opening, one on each side; closing S2 in hold samples nothing
 SAMPLE_RATE = 20e3
 BOLTZMANN = 1.380649e-23
+PHASES = ("hold", "sampling")
 
 # Offset and slow noise stored on CH in reset are taken off again in hold, at most one period
 # (50 us) later, which removes the noise below about 3 kHz; the band starts lower to keep margin.
 F_LOW = 1e3
 F_HIGH = 1e9
 POINTS_PER_DECADE = 20
-TOP_DECADE_LIMIT = 0.01  # share of the noise power allowed in the last decade of the band
+TAIL_LIMIT = 0.01  # noise power above the band, extrapolated from its last decade, per power in the band
 INTEGRAL_AGREEMENT = 0.02  # own integral against ngspice's onoise_total
+GAIN_RANGE = (0.9, 1.1)  # signal gain of either phase at the band's lower edge
 OUT_DIFF_LIMIT = 0.01  # V, operating point at mid-scale
 OUT_CM_LIMIT = 0.1  # V from vcm
 
@@ -38,22 +41,29 @@ class NoiseError(RuntimeError):
 
 
 @dataclasses.dataclass(frozen=True)
+class Phase:
+    gain: float  # |signal gain| at the band's lower edge: held voltage to output, or input to held voltage
+    f3db_hz: float  # first -3 dB of that gain: the closed-loop bandwidth in hold
+    out_vrms: float  # over the band: v(outp,outn) in hold, the voltage across CHp less CHn in sampling
+    tail_share: float  # power above the band, per out power: the integral has converged
+    share_above_10x_f3db: float  # of out power
+    share_below_fs: float  # of out power below the sample rate, which offset cancellation partly removes
+    resistor_share: float  # of out power, res_high_po devices
+    resistor_shares: dict  # of out power, by drawn resistor ('ota x1-z': its segments together)
+    block_shares: dict  # of out power, by block (ota, bias, sampler, cmfb, clkgen)
+    contributors: tuple  # (device, description, share) largest first
+
+
+@dataclasses.dataclass(frozen=True)
 class NoiseEstimate:
     code: int
-    temp_c: float  # as ngspice ran it
-    band_hz: tuple  # integration band of the hold-phase noise
-    gain: float  # |v(outp,outn)| per volt held on CH, at the band's lower edge
-    f3db_hz: float  # closed-loop -3 dB of that gain
-    hold_out_vrms: float  # hold-phase output noise over the band
-    hold_in_vrms: float  # the same referred to the input
-    share_above_10x_f3db: float  # of hold_out power: the integral has converged
-    share_below_fs: float  # of hold_out power below the sample rate, which offset cancellation partly removes
-    ktc_vrms: float  # sampled kT/C, differential
-    total_vrms: float  # input-referred
-    resistor_share: float  # of hold_out power, res_high_po devices
-    resistor_shares: dict  # of hold_out power, by drawn resistor ('ota x1-z': its segments together)
-    block_shares: dict  # of hold_out power, by block (ota, bias, sampler, cmfb, clkgen)
-    contributors: tuple  # (device, description, share) largest first
+    temp_c: float  # as ngspice ran both phases
+    band_hz: tuple  # integration band of both phases
+    hold: Phase
+    sampling: Phase
+    hold_in_vrms: float  # hold-phase noise referred to the input
+    sampling_in_vrms: float  # noise frozen on CH when p1a opens, referred to the input
+    total_vrms: float  # input-referred, the two phases added in power
 
 
 # DENSITY INTEGRALS
@@ -113,8 +123,30 @@ def share_above(freq, density, f):
     return integrate(freq, density, f_low=f) ** 2 / total
 
 
+def tail_share(freq, density):
+    """Noise power above the analysis, per power within it, from the power law of its last decade.
+
+    A power falling no faster than 1/f has no finite tail, which is returned as infinity.
+    """
+    freq, density = _band(freq, density)
+    if freq[-1] / freq[0] < 10:
+        raise ValueError("the analysis spans less than a decade")
+    first = np.searchsorted(freq, freq[-1] / 10, side="right") - 1
+    if density[first] <= 0 or density[-1] <= 0:
+        raise ValueError("zero noise density at the end of the analysis")
+    exponent = 2 * math.log(density[-1] / density[first]) / math.log(freq[-1] / freq[first])
+    if exponent >= -1:
+        return math.inf
+    tail = density[-1] ** 2 * freq[-1] / (-exponent - 1)
+    return tail / integrate(freq, density) ** 2
+
+
 def sampled_ktc(temp_c, ch=CH, samplings=SAMPLINGS):
-    """RMS of the kT/C noise of `samplings` independent samplings on capacitors of ch."""
+    """RMS of the kT/C noise of `samplings` independent samplings on capacitors of ch.
+
+    The estimate does not add it: the sampling .noise holds it, with the OTA's share. It is printed
+    beside that run for comparison.
+    """
     kelvin = float(temp_c) + 273.15
     if kelvin <= 0 or ch <= 0 or samplings < 1:
         raise ValueError(f"kT/C needs a positive temperature and capacitance ({temp_c} C, {ch} F)")
@@ -371,47 +403,82 @@ def op_point(log):
     return values
 
 
-# DECK
+# DECKS
+
+
+def _common(code, clock):
+    return f"""
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 100n
+{kit.trim_sources(code, ("t0", "t1", "t2"))}Vck clk 0 dc {clock}
+Vcm vcm 0 {{vdd/2}}
+"""
+
+
+def _blocks(sampler_outp, sampler_outn):
+    return f"""Xbias vdd 0 iref vbn vbp vbcm spicla_bias
+Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b spicla_clkgen
+Xsh vdd 0 inp inn sump sumn {sampler_outp} {sampler_outn} p1 p1b p1a p1ab p2 p2b spicla_sampler
+Xota vdd 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 spicla_ota
+Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b spicla_cmfb
+Clp outp 0 5p
+Cln outn 0 5p
+"""
+
+
+# Noiseless resistor. 100 MOhm on cmfb keeps the simulator's leakage from moving the common mode,
+# which the differential output does not see.
+CMFB_PATH = """Ecm ecm 0 vol='(V(outp) + V(outn))/2 - V(vcm) + V(vbcm)'
+Rcm ecm cmfb 1e8 noisy=0
+"""
 
 
 # The clock is held low: hold (p2), S2 flips CH to the outputs, S1 and S1a are open. The
 # differential AC source sits in series with each flip path (sampler output pin to OTA output),
 # which is a change of the voltage held on CH: its gain is the S/H's signal gain.
-def circuit(code):
-    return f"""
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 100n
-{kit.trim_sources(code, ("t0", "t1", "t2"))}Vck clk 0 dc 0
-Vcm vcm 0 {{vdd/2}}
-* source impedance of the driver: its noise is not the macro's
+def hold_circuit(code):
+    return _common(code, 0) + """* source impedance of the driver: its noise is not the macro's
 Rip vcm inp 1k noisy=0
 Rin vcm inn 1k noisy=0
-Xbias vdd 0 iref vbn vbp vbcm bias
-Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b clkgen
-Xsh vdd 0 inp inn sump sumn fbp fbn p1 p1b p1a p1ab p2 p2b sampler
-Xota vdd 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 ota
-Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b cmfb
-Clp outp 0 5p
-Cln outn 0 5p
-
+""" + _blocks("fbp", "fbn") + """
 * HELD-VOLTAGE SOURCE
 Vfp fbp outp dc 0 ac 0.5
 Vfn fbn outn dc 0 ac -0.5
 
 * DC PATHS FOR THE OPERATING POINT
 * Noiseless resistors. 10 GOhm on the summing nodes carries 1/(2 w R CH) = 0.4% of CH's current
-* at 1 kHz; 100 MOhm on cmfb keeps the simulator's leakage from moving the common mode, which
-* the differential output does not see.
+* at 1 kHz.
 Esp esp 0 vol='V(vcm) + (V(outp) - V(outn))/2'
 Esn esn 0 vol='V(vcm) - (V(outp) - V(outn))/2'
 Rsp esp sump 1e10 noisy=0
 Rsn esn sumn 1e10 noisy=0
-Ecm ecm 0 vol='(V(outp) + V(outn))/2 - V(vcm) + V(vbcm)'
-Rcm ecm cmfb 1e8 noisy=0
-"""
+""" + CMFB_PATH
 
 
-def control():
+# The clock is held high: sampling (p1 and p1a), S1 drives each CH's left plate from the input,
+# S1a closes the OTA in unity gain on its right plate, S2 is open. Noise output is the voltage
+# across CHp less that across CHn, which p1a freezes. The probes reach into the sampler for the
+# left plates (lp, ln), which are named nets of the drawn sampler too.
+def sampling_circuit(code):
+    return _common(code, "{vdd}") + """* source impedance of the driver: its noise is not the macro's
+Vip drivep vcm dc 0 ac 0.5
+Vin driven vcm dc 0 ac -0.5
+Rip drivep inp 1k noisy=0
+Rin driven inn 1k noisy=0
+""" + _blocks("outp", "outn") + """
+* HELD-VOLTAGE PROBES
+Ehp heldp 0 xsh.lp sump 1
+Ehn heldn 0 xsh.ln sumn 1
+
+* DC PATH FOR THE OPERATING POINT
+""" + CMFB_PATH
+
+
+OUTPUTS = {"hold": ("outp", "outn", "vfp"), "sampling": ("heldp", "heldn", "vip")}
+
+
+def control(phase):
+    positive, negative, source = OUTPUTS[phase]
     sweep = f"dec {POINTS_PER_DECADE} {F_LOW:g} {F_HIGH:g}"
     return f""".option sparse
 .control
@@ -427,9 +494,9 @@ echo "out_cm_err_v = $&out_cm_err_v"
 echo "sum_diff_v = $&sum_diff_v"
 echo "sum_cm_err_v = $&sum_cm_err_v"
 ac {sweep}
-let gain = v(outp) - v(outn)
+let gain = v({positive}) - v({negative})
 wrdata gain.txt gain
-noise v(outp,outn) vfp {sweep} 1
+noise v({positive},{negative}) {source} {sweep} 1
 setplot noise1
 wrdata density.txt onoise_spectrum
 setplot noise2
@@ -439,69 +506,110 @@ write totals.raw
 """
 
 
-def deck(header, leaves, code):
-    return f"* noise, hold, code {code}\n{header}{leaves}{circuit(code)}{control()}"
+def deck(header, leaves, code, phase):
+    circuit = {"hold": hold_circuit, "sampling": sampling_circuit}[phase]
+    return f"* noise, {phase}, code {code}\n{header}{leaves}{circuit(code)}{control(phase)}"
 
 
 # ESTIMATE
 
 
-def estimate(header, leaves, work, code=NOMINAL_CODE, ch=CH):
-    """Run the hold-phase .noise of the whole S/H in work and return the input-referred estimate.
+def estimate(header, leaves, work, code=NOMINAL_CODE):
+    """Run the hold and the sampling .noise of the whole S/H under work and return the estimate.
 
     header: the corner's model lines with .temp and .param vdd; leaves: the netlists of the five
-    leaf cells (extracted where drawn).
+    leaf cells (extracted where drawn). Each phase runs in its own folder (work/hold, work/sampling).
     """
     if code not in range(8):
         raise ValueError(f"not a trim code: {code!r}")
     work = pathlib.Path(work)
-    text = deck(header, leaves, code)
-    log = kit.run_deck(text, work)
+    for phase in PHASES:
+        kit.run_deck(deck(header, leaves, code, phase), work / phase)
+    return read_runs(work, code, leaves)
+
+
+def read_runs(work, code, cells):
+    """The estimate from the two finished runs under work; cells: the leaves' netlists."""
+    work = pathlib.Path(work)
+    conditions = {}
+    phases = {}
+    for phase in PHASES:
+        conditions[phase], phases[phase] = read_phase(work / phase, cells)
+    if conditions["hold"] != conditions["sampling"]:
+        raise NoiseError(f"phases ran at other temperatures or bands: {conditions}")
+    temp_c, band = conditions["hold"]
+    hold, sampling = phases["hold"], phases["sampling"]
+    hold_in, sampling_in, total = input_referred(hold.out_vrms, hold.gain, sampling.out_vrms, sampling.gain)
+    return NoiseEstimate(code=code, temp_c=temp_c, band_hz=band, hold=hold,
+                         sampling=sampling, hold_in_vrms=hold_in, sampling_in_vrms=sampling_in,
+                         total_vrms=total)
+
+
+def input_referred(hold_out, hold_gain, sampling_out, sampling_gain):
+    """(hold, sampling, total) rms at the input; the phases are independent and add in power.
+
+    A held sample is the input times the sampling gain times the hold gain. The noise frozen on CH
+    reaches the output through the hold gain as the signal does, so it is divided by the sampling
+    gain alone, the hold-phase noise by both.
+    """
+    values = (hold_out, hold_gain, sampling_out, sampling_gain)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"not finite numbers: {values}")
+    if hold_out < 0 or sampling_out < 0 or hold_gain <= 0 or sampling_gain <= 0:
+        raise ValueError(f"negative noise or gain not positive: {values}")
+    hold_in = hold_out / (hold_gain * sampling_gain)
+    sampling_in = sampling_out / sampling_gain
+    return hold_in, sampling_in, math.hypot(hold_in, sampling_in)
+
+
+def read_phase(folder, cells):
+    """((temperature, band), Phase) of one finished .noise run in folder (run.log and its output files)."""
+    folder = pathlib.Path(folder)
     try:
+        log = (folder / "run.log").read_text()
         check_solver(log)
         op_point(log)
         temp_c = analysis_temperature(log)
-        freq, (gain,) = _read_ac(work / "gain.txt")
-        density = read_wrdata(work / "density.txt", singlescale=True)
-        devices = device_totals(read_raw(work / "totals.raw"))
+        freq, (gain,) = _read_ac(folder / "gain.txt")
+        density = read_wrdata(folder / "density.txt", singlescale=True)
+        devices = device_totals(read_raw(folder / "totals.raw"))
+        if density.values.shape[1] != 1:
+            raise ValueError(f"density.txt: {density.values.shape[1]} columns, one expected")
+        if density.scale.shape != freq.shape or np.any(density.scale != freq):
+            raise ValueError(".noise and .ac frequencies differ")
+        onoise = density.values[:, 0]
+        out = integrate(freq, onoise)
+        f3db = corner_frequency(freq, gain)
+        tail = tail_share(freq, onoise)
     except (OSError, ValueError) as error:
-        raise NoiseError(f"noise run in {work}: {error}") from error
-    if np.any(density.scale != freq):
-        raise NoiseError(f"noise run in {work}: .noise and .ac frequencies differ")
-    onoise = density.values[:, 0]
+        raise NoiseError(f"noise run in {folder}: {error}") from error
 
-    hold_out = integrate(freq, onoise)
     reported = math.sqrt(sum(value ** 2 for value in devices.values()))
-    if abs(hold_out / reported - 1) > INTEGRAL_AGREEMENT:
-        raise NoiseError(f"integral {hold_out:.4g} V against ngspice's {reported:.4g} V")
-    if share_above(freq, onoise, F_HIGH / 10) > TOP_DECADE_LIMIT:
-        raise NoiseError(f"noise not converged by {F_HIGH:g} Hz")
+    if abs(out / reported - 1) > INTEGRAL_AGREEMENT:
+        raise NoiseError(f"{folder}: integral {out:.4g} V against ngspice's {reported:.4g} V")
+    if tail > TAIL_LIMIT:
+        raise NoiseError(f"{folder}: noise not converged by {freq[-1]:g} Hz: "
+                         f"{100 * tail:.3g} % of the band's power lies above it")
     bench = [name for name in devices if len(name.split(".")) < 3 or name.split(".")[1] not in BLOCKS]
     if bench:
-        raise NoiseError(f"bench elements make noise: {bench}")
+        raise NoiseError(f"{folder}: bench elements make noise: {bench}")
     resistors = resistor_share(devices)
     if resistors <= 0:
-        raise NoiseError("res_high_po devices make no noise: the kit's resistor model is silent")
-
+        raise NoiseError(f"{folder}: res_high_po devices make no noise: the kit's resistor model is silent")
     magnitude = float(np.abs(gain[0]))
-    f3db = corner_frequency(freq, gain)
-    hold_in = hold_out / magnitude
-    ktc = sampled_ktc(temp_c, ch)
-    table = instances(text)
-    return NoiseEstimate(
-        code=code,
-        temp_c=temp_c,
-        band_hz=(float(freq[0]), float(freq[-1])),
+    if not GAIN_RANGE[0] <= magnitude <= GAIN_RANGE[1]:
+        raise NoiseError(f"{folder}: signal gain {magnitude:.4g} at {freq[0]:g} Hz, outside {GAIN_RANGE}")
+
+    table = instances(cells)
+    return (temp_c, (float(freq[0]), float(freq[-1]))), Phase(
         gain=magnitude,
         f3db_hz=f3db,
-        hold_out_vrms=hold_out,
-        hold_in_vrms=hold_in,
+        out_vrms=out,
+        tail_share=tail,
         share_above_10x_f3db=share_above(freq, onoise, 10 * f3db),
         share_below_fs=1 - share_above(freq, onoise, SAMPLE_RATE),
-        ktc_vrms=ktc,
-        total_vrms=math.hypot(hold_in, ktc),
         resistor_share=resistors,
-        resistor_shares=resistor_shares(devices, resistor_ends(text)),
+        resistor_shares=resistor_shares(devices, resistor_ends(cells)),
         block_shares=block_shares(devices),
         contributors=tuple((name, describe(name, table), share) for name, share in shares(devices)[:8]),
     )

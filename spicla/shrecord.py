@@ -78,6 +78,21 @@ def hold_record(t, vout, sample):
     return t[keep], vout[keep]
 
 
+def values_at(t, v, times):
+    """v at each of times, linear between record points; a time outside the record fails."""
+    t = _vector(t, "t", 2)
+    v = _vector(v, "v", 2)
+    times = _vector(times, "times")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} points, v {v.size}")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not increasing")
+    outside = times[(times < t[0]) | (times > t[-1])]
+    if outside.size:
+        raise ValueError(f"{outside[0]:.6g} s outside the record [{t[0]:.6g}, {t[-1]:.6g}] s")
+    return np.interp(times, t, v)
+
+
 def read(path, vdd):
     """A bench's wrdata record (t; vin, vout, p1a, p2 first) and its complete samples."""
     wave = read_wrdata(path, singlescale=True)

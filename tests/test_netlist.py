@@ -1,6 +1,6 @@
 import pytest
 
-from spicla.netlist import find_mos, rewire, rewire_net, subckt
+from spicla.netlist import diode_areas, find_mos, ports, rewire, rewire_net, subckt
 
 SCHEMATIC = """* two cross-coupled loads and a tail
 .subckt pair vdd vss x1 x2 cm
@@ -65,3 +65,25 @@ def test_gate_rewired_on_every_finger():
     assert [line.split()[2] for line in lines[1:4]] == ["g51", "x1", "g51"]
     with pytest.raises(ValueError):
         find_mos(lines, "x2", "x1")
+
+
+DIODES = """.subckt top VSS clk trim0
+X164 VSS trim0 sky130_fd_pr__diode_pw2nd_05v5 perim=2.6 area=0.4225
+X420 VSS clk sky130_fd_pr__diode_pw2nd_05v5 perim=2.6 area=0.4225
+X421 VSS clk sky130_fd_pr__diode_pw2nd_05v5 perim=2 area=0.25
+X5 vss clk x1 vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+.ends
+"""
+
+
+def test_diode_areas_add_up_by_cathode():
+    assert diode_areas(subckt(DIODES, "top")) == pytest.approx({"trim0": 0.4225, "clk": 0.6725})
+
+
+def test_ports_of_a_subcircuit():
+    assert ports(subckt(DIODES, "top")) == ["VSS", "clk", "trim0"]
+
+
+def test_diode_without_area_fails():
+    with pytest.raises(ValueError, match="area"):
+        diode_areas(subckt(DIODES.replace(" area=0.25", ""), "top"))

@@ -11,11 +11,11 @@ plot_function = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plot_function)
 
 CELLS = """* The cells of bench function
-* ota{note}
-.subckt ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
+* spicla_ota{note}
+.subckt spicla_ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
 .ends
-* bias
-.subckt bias vdd vss iref vbn vbp vbcm
+* spicla_bias
+.subckt spicla_bias vdd vss iref vbn vbp vbcm
 .ends
 """
 
@@ -35,7 +35,7 @@ def test_extracted_ota_at_a_cold_corner(tmp_path):
 
 def test_every_leaf_extracted(tmp_path):
     run = run_folder(tmp_path, "tt", "* run at tt, 1.8 V, 27 C", ", extracted by Magic")
-    (run / "cells.spice").write_text(CELLS.format(note=", extracted by Magic").replace("* bias", "* bias, extracted by Magic"))
+    (run / "cells.spice").write_text(CELLS.format(note=", extracted by Magic").replace("* spicla_bias", "* spicla_bias, extracted by Magic"))
     assert plot_function.conditions(run) == "tt (1.8 V, 27 C), extracted OTA, bias, top level schematic"
 
 

@@ -6,14 +6,15 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPTS = ("sizing/ota.py", "sizing/switches.py", "sizing/clkgen.py")
+SCRIPTS = ("sizing/ota.py", "sizing/switches.py", "sizing/clkgen.py", "sizing/antenna.py")
 MODEL = re.compile(r"sky130_fd_pr__\w+", re.I)
 
 
 def cell_sizes(text):
     """{(cell, instance): (model, W, L, nf)} of every sky130_fd_pr__ device in a netlist.
 
-    A missing nf is one finger; the high-poly resistors have no W, their width is in the model name.
+    A missing nf is one finger; the high-poly resistors have no W, their width is in the model name;
+    a diode's area and perimeter stand for W and L.
     """
     lines = []
     for line in text.splitlines():
@@ -38,12 +39,14 @@ def cell_sizes(text):
             key, _, value = word.partition("=")
             parameters[key.lower()] = float(value)
         resistor = re.search(r"res_high_po_(\d)p(\d+)$", model)
-        width = parameters.get("w")
+        width, length = parameters.get("w"), parameters.get("l")
         if width is None and resistor:
             width = float(f"{resistor[1]}.{resistor[2]}")
+        if "__diode_" in model:
+            width, length = parameters.get("area"), parameters.get("perim")
         key = (cell, words[0])
         assert key not in sizes, f"{cell} {words[0]} appears twice"
-        sizes[key] = (model, width, parameters.get("l"), int(parameters.get("nf", 1)))
+        sizes[key] = (model, width, length, int(parameters.get("nf", 1)))
     return sizes
 
 
@@ -96,7 +99,7 @@ def listed():
 
 def test_every_cell_device_has_the_size_of_its_sizing_script(listed):
     cells = cell_sizes(all_cells())
-    assert {cell for cell, _ in cells} == {"bias", "ota", "cmfb", "sampler", "clkgen"}
+    assert {cell for cell, _ in cells} == {"spicla_bias", "spicla_ota", "spicla_cmfb", "spicla_sampler", "spicla_clkgen"}
     assert differences(cells, listed) == []
 
 
@@ -105,7 +108,7 @@ def test_altered_width_is_caught(listed):
     line = "XMA1 x1 inp sa1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2"
     assert line in text
     altered = text.replace(line, line.replace("W=20", "W=21"))
-    assert differences(cell_sizes(altered), listed) == ["ota XMA1: W 21.0 in the cell, 20.0 in sizing"]
+    assert differences(cell_sizes(altered), listed) == ["spicla_ota XMA1: W 21.0 in the cell, 20.0 in sizing"]
 
 
 def test_dropped_fingers_are_caught(listed):
@@ -113,7 +116,7 @@ def test_dropped_fingers_are_caught(listed):
     line = "XM41 p1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=20"
     assert line in text
     altered = text.replace(line, line.replace(" nf=20", ""))
-    assert differences(cell_sizes(altered), listed) == ["ota XM41: nf 1 in the cell, 20 in sizing"]
+    assert differences(cell_sizes(altered), listed) == ["spicla_ota XM41: nf 1 in the cell, 20 in sizing"]
 
 
 def test_altered_resistor_length_is_caught(listed):
@@ -121,7 +124,7 @@ def test_altered_resistor_length_is_caught(listed):
     line = "XRF iref vbn vss sky130_fd_pr__res_high_po_0p35 l=100"
     assert line in text
     altered = text.replace(line, line.replace("l=100", "l=120"))
-    assert differences(cell_sizes(altered), listed) == ["bias XRF: L 120.0 in the cell, 100.0 in sizing"]
+    assert differences(cell_sizes(altered), listed) == ["spicla_bias XRF: L 120.0 in the cell, 100.0 in sizing"]
 
 
 def test_renamed_instance_is_caught(listed):
@@ -130,6 +133,6 @@ def test_renamed_instance_is_caught(listed):
     assert line in text
     altered = text.replace(line, line.replace("XMst3", "XMst9"))
     assert differences(cell_sizes(altered), listed) == [
-        "clkgen XMst3: in a sizing script but in no cell",
-        "clkgen XMst9: in cells/ but in no sizing script",
+        "spicla_clkgen XMst3: in a sizing script but in no cell",
+        "spicla_clkgen XMst9: in cells/ but in no sizing script",
     ]

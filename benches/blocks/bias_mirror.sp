@@ -7,7 +7,7 @@ Iref vddb iref 100n
 Vmid mid 0 {vdd/2}
 
 * DEVICE UNDER TEST
-Xb vddb 0 iref vbn vbp vbcm bias
+Xb vddb 0 iref vbn vbp vbcm spicla_bias
 
 * COPIES OF THE OTA'S SOURCES, drains at vdd/2
 Xib1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16

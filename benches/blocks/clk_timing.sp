@@ -9,7 +9,7 @@ Vhalf half 0 {vdd/2}
 Vten ten 0 {0.1*vdd}
 Vninety ninety 0 {0.9*vdd}
 * DEVICE UNDER TEST
-Xclk vddc 0 clk p1 p1b p1a p1ab p2 p2b clkgen
+Xclk vddc 0 clk p1 p1b p1a p1ab p2 p2b spicla_clkgen
 * SWITCH GATE LOADS OF THE S/H
 Cl_p1 p1 0 60f
 Cl_p1b p1b 0 60f

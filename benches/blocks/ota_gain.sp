@@ -1,14 +1,14 @@
 OTA alone: open-loop gain, unity-gain crossover and phase margin into 5 pF, codes 0 and 7
-.include cells/bias.spice
+.include cells/spicla_bias.spice
 
 * SUPPLY, REFERENCE, BIAS BLOCK
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xb vdd 0 iref vbn vbp vbcm bias
+Xb vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {vdd/2}
 
 * CODE 0
-X0 vdd 0 ip0 in0 op0 on0 vbn vbp cm0 0 0 0 ota
+X0 vdd 0 ip0 in0 op0 on0 vbn vbp cm0 0 0 0 spicla_ota
 Clp0 op0 0 5p
 Cln0 on0 0 5p
 * DC servo: unity feedback below 1 mHz, no load on the outputs; gain read at the OTA's pins
@@ -28,7 +28,7 @@ Rcm0 cr0 cm0 1e12
 Ccm0 cm0 0 1p
 
 * CODE 7
-X7 vdd 0 ip7 in7 op7 on7 vbn vbp cm7 vdd vdd vdd ota
+X7 vdd 0 ip7 in7 op7 on7 vbn vbp cm7 vdd vdd vdd spicla_ota
 Clp7 op7 0 5p
 Cln7 on7 0 5p
 Ebp7 bp7 0 on7 0 1

@@ -20,7 +20,7 @@ IREF = "100n"  # reference current into the bias block (the macro's iref pin)
 # opened at the gate of M1C with Middlebrook's two injections, exact with loading on both sides
 # of the break. M7's current is read in a 0 V source in series with its fingers.
 def variants(cells):
-    base = netlist.strip_comments(netlist.subckt(cells, "ota"))
+    base = netlist.strip_comments(netlist.subckt(cells, "spicla_ota"))
     ppfb = netlist.rename(base, "ota_ppfb", ["g51", "g52", "xa", "xb"])
     m5 = {"g51": netlist.find_mos(base, "x2", "x1"), "g52": netlist.find_mos(base, "x1", "x2")}
     for net, devices in m5.items():
@@ -56,7 +56,7 @@ def deck(header, cells, code):
     text = header + cells + variants(cells) + f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {IREF}
-Xb vdd 0 iref vbn vbp vbcm bias
+Xb vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {{vdd/2}}
 {sh.trim_sources(code, ("t0", "t1", "t2"))}"""
     text += instance("a", "ota_m7")

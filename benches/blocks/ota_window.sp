@@ -1,10 +1,10 @@
 OTA input window: unity-gain DC sweep of the input level with the node-voltage table at vcm
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xb vdd 0 iref vbn vbp vbcm bias
+Xb vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {vdd/2}
 Vdm in vcm dc 0
-Xo vdd 0 in in outp outn vbn vbp cmfb vdd vdd vdd ota
+Xo vdd 0 in in outp outn vbn vbp cmfb vdd vdd vdd spicla_ota
 Clp outp 0 5.5p
 Cln outn 0 5.5p
 * CM stand-in for the switched-capacitor CMFB: DC only, bench fixture

@@ -7,7 +7,7 @@ Vmid mid 0 {vdd/2}
 
 * S1 AND S2 IN SERIES
 * p1 and p2 closed, p1a open: the test current runs inp -> S1 -> lp -> S2 -> outp.
-Xflip vdd vss inp inn flip_sump flip_sumn flip_outp flip_outn vdd 0 0 vdd vdd 0 sampler
+Xflip vdd vss inp inn flip_sump flip_sumn flip_outp flip_outn vdd 0 0 vdd vdd 0 spicla_sampler
 Iflip_p 0 inp 50n
 Iflip_n 0 inn 50n
 Vflip_level flip_level 0 0
@@ -16,7 +16,7 @@ Eflip_n flip_outn mid flip_level 0 1
 
 * S1A
 * p1a closed only: the test current runs sump -> S1a -> outp.
-Xreset vdd vss reset_outp reset_outn reset_sump reset_sumn reset_outp reset_outn 0 vdd vdd 0 0 vdd sampler
+Xreset vdd vss reset_outp reset_outn reset_sump reset_sumn reset_outp reset_outn 0 vdd vdd 0 0 vdd spicla_sampler
 Ireset_p 0 reset_sump 50n
 Ireset_n 0 reset_sumn 50n
 Vreset_level reset_level 0 0
@@ -26,7 +26,7 @@ Ereset_n reset_outn mid reset_level 0 1
 * CMFB SWITCHES
 * p1 and p2 closed. Each output reaches vcm through two identical paths (set a and
 * set b), and cmfb reaches vbcm through four, so each path takes an equal share.
-Xcm vdd vss cm_outp cm_outn cm_vcm cm_vbcm cm_cmfb vdd 0 vdd 0 cmfb
+Xcm vdd vss cm_outp cm_outn cm_vcm cm_vbcm cm_cmfb vdd 0 vdd 0 spicla_cmfb
 Icm_p 0 cm_outp 50n
 Icm_n 0 cm_outn 50n
 Icm_cmfb 0 cm_cmfb 100n

@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn vcm vbcm cmfb p1 p1b p2 p2b
+.subckt spicla_cmfb vdd vss outp outn vcm vbcm cmfb p1 p1b p2 p2b
 
 * SENSE CAPACITORS C4
 * Top plate (c0) on cmfb, the only high-impedance node of the block.
@@ -55,4 +55,4 @@ XSBbpn vbcm p2 bp_top vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as
 XSBbpp vbcm p2b bp_top vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBbnn vbcm p2 bn_top vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBbnp vbcm p2b bn_top vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends cmfb
+.ends spicla_cmfb

@@ -1,4 +1,4 @@
-.subckt clkgen vdd vss clk p1 p1b p1a p1ab p2 p2b
+.subckt spicla_clkgen vdd vss clk p1 p1b p1a p1ab p2 p2b
 
 * INPUT SCHMITT TRIGGER (ckn = not clk)
 XMst1 stp clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=2: slow-edge crowbar
@@ -7,6 +7,7 @@ XMst3 vss ckn stp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.
 XMst4 ckn clk stn vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst5 stn clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst6 vdd ckn stn vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDst vss clk sky130_fd_pr__diode_pw2nd_05v5 area=0.4225 perim=2.6 $ antenna diode: clk reaches only gates
 
 * CLOCK BUFFER (ck = clk)
 XMck1 ck ckn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic pfets at L=0.25 for leakage
@@ -65,28 +66,28 @@ XMd1 t1 y1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.
 XMd2 t1 y1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd3 c1 vss y1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ TG, always on
 XMd4 c1 vdd y1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMd5 p1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ I_p ~ I_n
-XMd6 p1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.8 ns into 67 fF
-XMd7 p1b c1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMd8 p1b c1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd5 p1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=3.78 L=0.25 nf=2 ad=1.0962 as=1.0962 pd=8.72 ps=8.72 $ I_p ~ I_n, two fingers
+XMd6 p1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.0 ns into 159 fF
+XMd7 p1b c1 vdd vdd sky130_fd_pr__pfet_01v8 W=4.2 L=0.25 nf=2 ad=1.218 as=1.218 pd=9.56 ps=9.56
+XMd8 p1b c1 vss vss sky130_fd_pr__nfet_01v8 W=0.97 L=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
 
 * P1A SPLIT AND DRIVERS
 XMe1 t1a y1a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe2 t1a y1a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe3 c1a vss y1a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe4 c1a vdd y1a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe5 p1a t1a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMe6 p1a t1a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 ns into 37 fF
-XMe7 p1ab c1a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMe8 p1ab c1a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe5 p1a t1a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.25 nf=2 ad=0.7308 as=0.7308 pd=6.2 ps=6.2
+XMe6 p1a t1a vss vss sky130_fd_pr__nfet_01v8 W=0.57 L=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ 1.0 ns into 107 fF
+XMe7 p1ab c1a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.25 nf=2 ad=0.7308 as=0.7308 pd=6.2 ps=6.2
+XMe8 p1ab c1a vss vss sky130_fd_pr__nfet_01v8 W=0.57 L=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 
 * P2 SPLIT AND DRIVERS
 XMf1 t2 y2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf2 t2 y2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf3 c2 vss y2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf4 c2 vdd y2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf5 p2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMf6 p2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf7 p2b c2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMf8 p2b c2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends clkgen
+XMf5 p2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=3.78 L=0.25 nf=2 ad=1.0962 as=1.0962 pd=8.72 ps=8.72
+XMf6 p2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMf7 p2b c2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.2 L=0.25 nf=2 ad=1.218 as=1.218 pd=9.56 ps=9.56
+XMf8 p2b c2 vss vss sky130_fd_pr__nfet_01v8 W=0.96 L=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+.ends spicla_clkgen

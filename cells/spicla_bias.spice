@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vbn vbp vbcm
+.subckt spicla_bias vdd vss iref vbn vbp vbcm
 
 * NMOS REFERENCE DIODE
 XMN1 iref iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the OTA's IB2 sinks
@@ -12,4 +12,4 @@ XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.1
 * CMFB REPLICA (M7 at its nominal IB1 / 2)
 XMP2 vbcm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMP1: 50 nA
 XMN3 vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of OTA M7 at half its current
-.ends bias
+.ends spicla_bias

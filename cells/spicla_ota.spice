@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
+.subckt spicla_ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
 
 * FVF SIDE 1 (gate at inp)
 XMB1 c1 inp sb1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt, gm/ID 25: lower window edge
@@ -99,4 +99,9 @@ XTI1N t1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 XTI2P t2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTI2N t2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-.ends ota
+* ANTENNA DIODES (the trim pins reach only gates)
+XDT0 vss trim0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4225 perim=2.6 $ without it the trim spine's met2 reaches 737 times its gate area (limit 400)
+XDT1 vss trim1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4225 perim=2.6
+XDT2 vss trim2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4225 perim=2.6
+
+.ends spicla_ota

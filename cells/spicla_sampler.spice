@@ -1,4 +1,4 @@
-.subckt sampler vdd vss inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b
+.subckt spicla_sampler vdd vss inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b
 
 * HOLD CAPACITORS
 * Top plate (c0) on the summing node. The met3 bottom plate and its substrate
@@ -32,4 +32,4 @@ XS1apn sump p1a outp vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=
 XS1app sump p1ab outp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conducts most at vcm, ss_cold
 XS1ann sumn p1a outn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1anp sumn p1ab outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends sampler
+.ends spicla_sampler
