@@ -66,9 +66,9 @@ XMd1 t1 y1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.
 XMd2 t1 y1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd3 c1 vss y1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ TG, always on
 XMd4 c1 vdd y1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMd5 p1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=3.78 L=0.25 nf=2 ad=1.0962 as=1.0962 pd=8.72 ps=8.72 $ I_p ~ I_n, two fingers
+XMd5 p1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet: the stage before drives it
 XMd6 p1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.0 ns into 159 fF
-XMd7 p1b c1 vdd vdd sky130_fd_pr__pfet_01v8 W=4.2 L=0.25 nf=2 ad=1.218 as=1.218 pd=9.56 ps=9.56
+XMd7 p1b c1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.94 L=0.25 ad=0.5626 as=0.5626 pd=4.46 ps=4.46
 XMd8 p1b c1 vss vss sky130_fd_pr__nfet_01v8 W=0.97 L=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
 
 * P1A SPLIT AND DRIVERS
@@ -76,9 +76,9 @@ XMe1 t1a y1a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=
 XMe2 t1a y1a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe3 c1a vss y1a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe4 c1a vdd y1a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe5 p1a t1a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.25 nf=2 ad=0.7308 as=0.7308 pd=6.2 ps=6.2
+XMe5 p1a t1a vdd vdd sky130_fd_pr__pfet_01v8 W=1.14 L=0.25 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 XMe6 p1a t1a vss vss sky130_fd_pr__nfet_01v8 W=0.57 L=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ 1.0 ns into 107 fF
-XMe7 p1ab c1a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.25 nf=2 ad=0.7308 as=0.7308 pd=6.2 ps=6.2
+XMe7 p1ab c1a vdd vdd sky130_fd_pr__pfet_01v8 W=1.14 L=0.25 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 XMe8 p1ab c1a vss vss sky130_fd_pr__nfet_01v8 W=0.57 L=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 
 * P2 SPLIT AND DRIVERS
@@ -86,8 +86,8 @@ XMf1 t2 y2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.
 XMf2 t2 y2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf3 c2 vss y2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf4 c2 vdd y2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf5 p2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=3.78 L=0.25 nf=2 ad=1.0962 as=1.0962 pd=8.72 ps=8.72
+XMf5 p2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMf6 p2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMf7 p2b c2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.2 L=0.25 nf=2 ad=1.218 as=1.218 pd=9.56 ps=9.56
+XMf7 p2b c2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.92 L=0.25 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 XMf8 p2b c2 vss vss sky130_fd_pr__nfet_01v8 W=0.96 L=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 .ends spicla_clkgen

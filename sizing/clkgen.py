@@ -36,8 +36,12 @@ W_STARVE, L_STARVE = 0.6, 20  # longest bin; W < 0.55 at L = 20 fails the ss mod
 L_RESTORE = 1                 # weak restore pull-down
 L_SCHMITT, L_HYSTERESIS = 2, 4
 SIDE_DELAY = 5.7              # C_d, derived in main from T_RAMP
-DRIVERS = {"p1": (0.84, 3.78), "p1b": (0.97, 4.2), "p1a": (0.57, 2.52), "p1ab": (0.57, 2.52),
-           "p2": (0.84, 3.78), "p2b": (0.96, 4.2)}  # (nfet, pfet) W, derived in main from T_EDGE and I_p = I_n
+# The pfets stay half as strong as the nfets: the minimum stages ahead of the drivers must drive
+# their gates, and with pfets for I_p = I_n (4.5 times the nfet) those stages' slow edges put
+# 1.6 ns between a phase and its complement on the drawn macro at ss_cold, against 0.9 ns at 2
+P_TO_N = 2
+DRIVERS = {"p1": (0.84, 1.68), "p1b": (0.97, 1.94), "p1a": (0.57, 1.14), "p1ab": (0.57, 1.14),
+           "p2": (0.84, 1.68), "p2b": (0.96, 1.92)}  # (nfet, pfet) W, derived in main
 DRIVER_NAMES = {"p1": ("XMd5", "XMd6"), "p1b": ("XMd7", "XMd8"), "p1a": ("XMe5", "XMe6"),
                 "p1ab": ("XMe7", "XMe8"), "p2": ("XMf5", "XMf6"), "p2b": ("XMf7", "XMf8")}  # (pfet, nfet)
 
@@ -93,25 +97,25 @@ DEVICES = [
     ("spicla_clkgen", "XMd2", NFET, W_MIN, L_N, 1, ""),
     ("spicla_clkgen", "XMd3", PFET, W_MIN, L_P, 1, ""),
     ("spicla_clkgen", "XMd4", NFET, W_MIN, L_N, 1, ""),
-    ("spicla_clkgen", "XMd5", PFET, DRIVERS["p1"][1], L_P, 2, "I_p ~ I_n, two fingers"),
+    ("spicla_clkgen", "XMd5", PFET, DRIVERS["p1"][1], L_P, 1, "twice the nfet: the stage before drives it"),
     ("spicla_clkgen", "XMd6", NFET, DRIVERS["p1"][0], L_N, 1, "1.0 ns into 159 fF"),
-    ("spicla_clkgen", "XMd7", PFET, DRIVERS["p1b"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMd7", PFET, DRIVERS["p1b"][1], L_P, 1, ""),
     ("spicla_clkgen", "XMd8", NFET, DRIVERS["p1b"][0], L_N, 1, ""),
     ("spicla_clkgen", "XMe1", PFET, W_MIN, L_P, 1, ""),
     ("spicla_clkgen", "XMe2", NFET, W_MIN, L_N, 1, ""),
     ("spicla_clkgen", "XMe3", PFET, W_MIN, L_P, 1, ""),
     ("spicla_clkgen", "XMe4", NFET, W_MIN, L_N, 1, ""),
-    ("spicla_clkgen", "XMe5", PFET, DRIVERS["p1a"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMe5", PFET, DRIVERS["p1a"][1], L_P, 1, ""),
     ("spicla_clkgen", "XMe6", NFET, DRIVERS["p1a"][0], L_N, 1, "1.0 ns into 107 fF"),
-    ("spicla_clkgen", "XMe7", PFET, DRIVERS["p1ab"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMe7", PFET, DRIVERS["p1ab"][1], L_P, 1, ""),
     ("spicla_clkgen", "XMe8", NFET, DRIVERS["p1ab"][0], L_N, 1, ""),
     ("spicla_clkgen", "XMf1", PFET, W_MIN, L_P, 1, ""),
     ("spicla_clkgen", "XMf2", NFET, W_MIN, L_N, 1, ""),
     ("spicla_clkgen", "XMf3", PFET, W_MIN, L_P, 1, ""),
     ("spicla_clkgen", "XMf4", NFET, W_MIN, L_N, 1, ""),
-    ("spicla_clkgen", "XMf5", PFET, DRIVERS["p2"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMf5", PFET, DRIVERS["p2"][1], L_P, 1, ""),
     ("spicla_clkgen", "XMf6", NFET, DRIVERS["p2"][0], L_N, 1, ""),
-    ("spicla_clkgen", "XMf7", PFET, DRIVERS["p2b"][1], L_P, 2, ""),
+    ("spicla_clkgen", "XMf7", PFET, DRIVERS["p2b"][1], L_P, 1, ""),
     ("spicla_clkgen", "XMf8", NFET, DRIVERS["p2b"][0], L_N, 1, ""),
 ]
 
@@ -195,16 +199,16 @@ def main():
         print(f"  {c:8s} V_M {d['v_m']:.2f} V  I_starve(vdd) {d['iv'][-1][1] * 1e6:.2f} uA  "
               f"ramp {ramp(c_d, d) * 1e9:3.0f} ns   (>= 20 ns at ff_hot, <= 200 ns at ss_cold)")
 
-    # DRIVERS: nfet for I_on >= 0.8 C_L vdd / T_EDGE at ss_cold; pfet for I_p = I_n (skew)
+    # DRIVERS: nfet for I_on >= 0.8 C_L vdd / T_EDGE at ss_cold; pfet P_TO_N times as wide
     drivers = {}
     for net, c_gate in LOADS.items():
         c_l = c_gate + WIRE[net] + C_NEXT
         w_n = max(W_MIN, W_MIN * 0.8 * c_l * ss["vdd"] / T_EDGE / ss["i_n"])
-        w_p = round(w_n * tt["i_n"] / tt["i_p"] / W_MIN) * W_MIN
+        w_p = P_TO_N * round(w_n, 2)
         edge = 0.8 * c_l * ss["vdd"] / (ss["i_n"] * w_n / W_MIN)
         drivers[net] = (round(w_n, 2), round(w_p, 2))
         print(f"driver {net:5s} C_L {c_l * 1e15:3.0f} fF  nfet {w_n:.2f}/{L_N}  pfet {w_p:.2f}/{L_P}  "
-              f"edge {edge * 1e9:.1f} ns at ss_cold (I_n/I_p = {tt['i_n'] / tt['i_p']:.2f} at tt)")
+              f"edge {edge * 1e9:.1f} ns at ss_cold (I_n/I_p per width {tt['i_n'] / tt['i_p']:.2f} at tt)")
 
     # SUPPLY: I = f vdd sum(C) over switched nodes; leakage from the off pfets at ff_hot
     gates = cell_gates()
