@@ -2,9 +2,18 @@ Design review table
 ===================
 
 The plan was reviewed before any circuit was drawn (findings R1 to R9), and a second reading of
-the plan added two cases (C1, C2). The review of the first whole S/H added M2-1 to M2-6, and the
-review of the drawn macro L1 to L6. Each line names the bench or test that covers the finding and
-its latest result, and every figure names its netlist. The runs are:
+the plan added two cases (C1, C2). The review of the first whole S/H added M2-1 to M2-6, the
+review of the drawn macro L1 to L6, a review of the model, the noise estimate and the trim M4-1 to
+M4-5, and a review of the drawn macro as an integrator and a mask shop read it M5-1 to M5-6. Each
+line names the bench or test that covers the finding and its latest result, and every figure names
+its netlist. The runs are:
+
+- "Repair run": ``.ci/run`` in a fresh clone with an empty HOME, started 2026-12-25 03:16 UTC, on
+  the drawn macro as repaired for M4 and M5 (leaves renamed spicla_*, hold capacitors in two rows
+  inside dummy units, supply rings, met3 pins, antenna diodes, resized clock drivers). All three
+  configurations give SIGNOFF PASS. Lines M4-1 to M5-6, C1, C2, L6 and M2-1 give its figures;
+  the other lines keep those of the runs below, which the repairs changed by little (the
+  datasheet's results table is from this run).
 
 - "Sign-off run": ``signoff run signoff/spicla.toml`` of 2026-12-24 18:00 UTC, inside ``.ci/run``
   in a fresh clone. Every S/H row simulates the five leaves extracted from their layouts (Magic,
@@ -91,7 +100,7 @@ its latest result, and every figure names its netlist. The runs are:
    * - C1
      - Mismatch was run only at code 0; a trimmed part with 15% more IB1 could lose its margin when cold.
      - high in the plan
-     - Nominal L is 0.28 at code 7 (not 0.8) and the degeneration removes the overshoot; the case was run as suggested.
+     - Nominal L is 0.21 at code 7 (not 0.8) and the degeneration removes the overshoot; the case was run as suggested.
      - loops bench at ss_cold: six fixed mismatch seeds at code 7, with own rows ppfb_loop_gain_mismatch (L <= 0.8), pm_differential_mismatch (>= 60 deg) and step_overshoot_mismatch (<= 5%).
      - Sign-off run (loops at ss_cold): L 0.19 to 0.23, least margin 79.1 deg, overshoot at most 0.08%.
    * - C2
@@ -99,13 +108,13 @@ its latest result, and every figure names its netlist. The runs are:
      - high in the plan
      - trimmed steps from +FS to -FS and back on consecutive samples at every corner and includes them in held_error_mv; it also prints the largest summing-node excursion.
      - trimmed (summing_excursion_v); ota_window.
-     - Sign-off run: excursion 0.45 to 0.48 V, past the window's -0.35 V edge at ss_cold for about 1 ns at the start of sampling (OTA-only run 0.26 to 0.29 V): the drawn clock generator closes S1a 3 to 6 ns after S1 (design notes; open item summing_node_kick in signoff/pending). Held error with the reversals 0.18 to 0.22 mV.
+     - Sign-off run: excursion 0.45 to 0.48 V, past the window's -0.35 V edge at ss_cold for about 1 ns at the start of sampling (OTA-only run 0.26 to 0.29 V): the drawn clock generator closes S1a 3 to 6 ns after S1. Repair run: excursion 0.42 to 0.46 V; the OTA is back within 1 mV of its reset level 4.8 to 5.8 us after a reversal, against 5.3 to 6.6 us after a ramp step (own row kick_recovery, at most 20 us, in a 24.9 us reset), and the held error is 0.22 to 0.25 mV with the reversals against 0.15 to 0.20 mV without: closed by this analysis (M5-5).
    * - M2-1
      - ``make sim`` failed on a fresh machine: only ``make test`` built the Python environment.
      - high
      - The Makefile builds build/venv (numpy, pytest, matplotlib, gdstk) for every target that needs it; ``.ci/run`` only checks the system packages and tools.
      - ``make sim`` and ``.ci/run`` in a clean clone with an empty HOME.
-     - ``.ci/run`` in a fresh clone with an empty HOME, started 17:22 UTC: all three configurations SIGNOFF PASS, in 43 min 31 s on 8 cores (``make test`` 2,611 s; 310 CPU minutes). That is over the 30 minutes CI aims at: the spicla rows took 35 min, because each transient on the five extracted leaves costs 12 to 31% more CPU than with the OTA alone extracted (trimmed, loops, supply and startup at tt, timed side by side), and the macro's own configuration adds 3 min. Two more fresh clones after layout-script changes that left every GDS the same, started 19:18 and 20:04 UTC, passed in 40 min 12 s and 44 min 50 s with the same figures in every values file. ``make sim`` in a fresh clone was last run before the leaves were drawn (1 min 21 s then).
+     - Repair run: 27 min 2 s on 8 cores (196 CPU minutes) with the antenna and integration benches, after the step bounds of the transients were set by what each run reads, the loops bench ran its codes and seeds side by side and ``make test`` ran the three configurations side by side (design notes). Before, ``.ci/run`` in a fresh clone with an empty HOME, started 17:22 UTC: all three configurations SIGNOFF PASS, in 43 min 31 s on 8 cores (``make test`` 2,611 s; 310 CPU minutes). That is over the 30 minutes CI aims at: the spicla rows took 35 min, because each transient on the five extracted leaves costs 12 to 31% more CPU than with the OTA alone extracted (trimmed, loops, supply and startup at tt, timed side by side), and the macro's own configuration adds 3 min. Two more fresh clones after layout-script changes that left every GDS the same, started 19:18 and 20:04 UTC, passed in 40 min 12 s and 44 min 50 s with the same figures in every values file. ``make sim`` in a fresh clone was last run before the leaves were drawn (1 min 21 s then).
    * - M2-2
      - The function plot's title said "tt" whatever corner was run.
      - minor
@@ -169,9 +178,76 @@ its latest result, and every figure names its netlist. The runs are:
    * - L6
      - A route above the macro would couple into the summing nodes, which are the hold capacitors' top plates on met4.
      - medium
-     - The LEF obstructs li1 to met5 over the whole macro, met2 above the pin strip; the datasheet says so.
-     - lef check of signoff/spicla_sh.toml.
-     - Macro sign-off: lef passes (3 of 3 items).
+     - The LEF obstructs li1 to met2 over the whole macro, met3 but for the pins, met4 but for the supply rings, and met5 over the leaves inside the inner ring; the VSS and VDD planes (met4) cover the channel; the datasheet says so (M5-2 opened met5 over the rings).
+     - lef check of signoff/spicla_sh.toml; integration bench.
+     - Repair run: lef passes (3 of 3 items); a grid's met5 straps land on the rings (30 vias on each supply pin in the integration bench).
+
+   * - M4-1
+     - The trim is nearly inert: at tt the gain error moved by 0.005% over the eight codes, and codes 6 and 7 differed by 0.07 uV, below what one tester reading (about 145 uV of noise) or the bench resolves.
+     - serious
+     - The trimmed bench prints each code's gain error with the resolution of its readings, the trim's range and smallest step, and the hold-mode feedthrough; each input is read on a hold during which it stays; the datasheet gives the range at each corner and the averaging a tester needs, and defines held_v as that mean. The design fix (a stronger positive feedback, both output halves driven from X and Y) belongs to the revision at half the power.
+     - trimmed (trim_range_pct, trim_step_pct, trim_resolution_pct, feedthrough_db); open item trim_authority in signoff/pending.
+     - Repair run: range 0.0050% (tt) to 0.0074% (fs), smallest step 0.00005% at tt (codes 6 and 7), resolution 0.0002 to 0.0008%, feedthrough -79 to -81 dB; a tester needs about 120 averaged holds per reading to resolve the range at tt and 1.1 million for the step between codes 6 and 7 (datasheet).
+   * - M4-2
+     - The model's agreement compared settled values only: a model 3.6 times slower in settling and 5 times in slewing agreed within 0.15 mV, yet was 83 mV off 6 us after clk falls, when the SAR starts.
+     - serious
+     - The model bench also compares the differential outputs on the full-scale reversals 1, 2 and 4 us after p2 rises and 6 us after clk falls (trajectory_mv); the model's settling law gained the class AB onset and a response delay, both fitted.
+     - Own row model_trajectory_agreement (at most 1 mV at every corner); tests/test_model.py (the slower model misses the new row and passes the old one).
+     - Repair run: 0.02 to 0.07 mV. tests/test_model.py: the slower model gives 50.2 mV against 0.10 mV of agreement.
+   * - M4-3
+     - The noise estimate added 4 kT/C for two phases, but S2 samples nothing and the OTA noise frozen when p1a opens was missing: a .noise of the sampling configuration gave 106 uV against the 91 uV added.
+     - medium
+     - A second .noise of the sampling configuration replaces the kT/C term, added in power to the hold phase's.
+     - noise bench; tests/test_noise.py (the sum in both orders, garbled and missing runs).
+     - Repair run: 144.1 to 165.5 uV rms (152.6 at tt), missed at tt, ss_hot and ff_hot (stretch row; open item noise_input).
+   * - M4-4
+     - The OTA's input quad and its M3 and M4 rows ended without dummy fingers.
+     - minor
+     - A dummy finger, its terminals on the row's rail, at each end of those rows.
+     - LVS of the OTA (shorted dummies dropped); the S/H rows on the redrawn OTA.
+     - Repair run: OTA sign-off passes; the OTA grew from 137.7 to 144.5 um wide.
+   * - M4-5
+     - X and Y carry 133 and 148 fF of wiring, 11% apart, with 28 fF between them, which pushed R1 and R2 down to 250k.
+     - medium
+     - Recorded; X, Y and Z routed by hand belong to the revision at half the power.
+     - wiring bench (xy_mismatch_pct, printed).
+     - Repair run: X and Y carry 137.6 and 152.5 fF, 10.2% apart.
+   * - M5-1
+     - Magic's antenna check found ratios of 735, 722 and 708 on met2 (limit 400) on trim0 to trim2 in the OTA and the macro; signoff checks no antennas, and the LEF gave no antenna areas.
+     - serious
+     - A 0.42 um2 diode on each trim pin and on clk, which also reaches only gates; the LEF gives each signal pin its gate and diffusion area.
+     - Command bench antenna of signoff/spicla_sh.toml (own rows antenna_violations and lef_antenna_areas); planted fault ota_trim_diodes_left_out; tool: row antenna in signoff/pending.
+     - Repair run: 0 violations on every cell and the macro; the LEF's areas agree with Magic's; the fault is caught (3 violations).
+   * - M5-2
+     - The supplies were one 2 um met2 square each under an obstruction of met1 to met5, named vdd and vss: the stock flow's grid matched neither name and left the macro unpowered with a warning, and named VDD and VSS the pins stopped the flow (PDN-0006). Twelve pins lay in 21 um at one corner, clk 3 um from inn, and the blackbox declared the supplies as plain ports.
+     - serious
+     - VDD and VSS as two met4 rings, the right sides widened into planes over the channel, met5 blocked over the leaves only and 4 um clear of the rings, leaf supplies on via arrays; signal pins on met3 tracks at the right edge, the analog group 10 um below the digital one; supply ports under USE_POWER_PINS.
+     - Command bench integration of signoff/spicla_sh.toml (a SystemVerilog top with a trim register in the stock OpenROAD flow; own rows integration_ports, integration_supply, integration_route, integration_antenna, integration_magic_antenna, integration_analog_nets, integration_unrouted); planted fault lef_met5_over_rings.
+     - Repair run: 0 port mismatches, 0 unconnected supply pins (30 vias on each), 0 route, 0 flow antenna and 0 Magic antenna violations, 0 cells on analog nets, 0 unrouted nets; the flow took 116 s; the fault is caught (the grid refuses VDD).
+   * - M5-3
+     - The GDS held cells named bias, clkgen, cmfb, ota and sampler, which collide with other IP in a merged GDS.
+     - medium
+     - Cells, schematics and configurations renamed spicla_bias, spicla_clkgen, spicla_cmfb, spicla_ota, spicla_sampler.
+     - LVS of signoff/spicla_sh.toml and signoff/ota.toml.
+     - Repair run: LVS passes (6 of 6 cells).
+   * - M5-4
+     - The clock generator's skew was judged on lumped loads of 30 and 60 fF, while the drawn macro puts 80 to 105 fF of wiring on p1, p1b, p2 and p2b: 1.86 ns between p2 and p2b at ss_cold on the macro.
+     - medium
+     - A skew bench on the flat extraction of the whole macro; the drivers sized from the macro's extracted wiring for 1 ns edges, pfets twice the nfets.
+     - Own row macro_clock_skew (at most 2 ns at every corner); clkgen_skew on the leaf.
+     - Repair run: 0.86 ns at ss_cold, 0.25 ns at ff_hot on the macro (1.94 ns before the resizing, on the repaired drawing); 0.81 ns on the leaf.
+   * - M5-5
+     - The summing-node kick (C2) was left open; closing S1a before S1 would still leave about 0.37 V of kick, since S1a's 59 kOhm exceeds S1's 20 kOhm and the source's 1 kOhm (an estimate).
+     - medium
+     - Closed by analysis: the OTA's recovery after the reversals and the held error with and without them at every corner.
+     - trimmed (kick_recovery_us, ramp_recovery_us, held_error_ramp_mv); own row kick_recovery.
+     - Repair run: see C2; the pending row is gone.
+   * - M5-6
+     - The BUSES comment in layout/spicla_sh.py said that no other stub crosses the summing-node buses; sampler and OTA stubs do.
+     - minor
+     - The comment says so; the buses now lie between two trim buses.
+     - Reading of layout/spicla_sh.py.
+     - Comment corrected.
 
 Mismatch rows
 -------------
@@ -536,7 +612,14 @@ the ramp's inner samples still agree within 8 uV at tt, and the difference of 0.
 on the full-scale samples: the transistor run held +0.499862 V at +FS where the model's DC holds
 give +0.499963 V, and its three -FS samples spread over 0.1 mV (-0.499913, -0.499821,
 -0.499921 V), which is about what the transient benches resolve (reltol 1e-4 of 0.5 V is 50 uV).
-The row's limit is 1 mV.
+The row's limit is 1 mV. The repair run traced that spread to hold-mode feedthrough instead: the
+middle -FS sample is held while the input steps to +FS, and a held value moves by 80 uV for a
+0.8 V step during its hold (-80 dB; M4-1).
+
+In the repair run the model bench gives an SNDR of 66.7 to 67.9 dB, an SFDR of 84.9 to 86.2 dB,
+agreement within 0.09 to 0.12 mV and trajectories within 0.02 to 0.07 mV 6 us after clk falls,
+with code 7 at every corner; the noise it draws from the estimate now includes the sampling phase
+(144.1 to 165.5 uV rms).
 tests/test_model.py checks that a model whose parameters are all zero misses the agreement row on
 a transistor ramp (tests/cases/model_ramp_tt.txt), and that the model and its parameter reader
 refuse a missing, garbled, reordered or incomplete parameter file.
@@ -554,19 +637,27 @@ Planted faults, each a patch that signoff applies to a copy:
    * - tests/faults/s2_pmos_on_true_phase.patch
      - the PMOS of one flip switch on p2 instead of p2b
      - function_typical
-     - caught (sign-off run, layouts redrawn from the patched schematic): 140 mV at tt
+     - caught (sign-off run, layouts redrawn from the patched schematic): 140 mV at tt; 140.6 mV in the repair run
    * - tests/faults/cmfb_sense_cap_decimal.patch
      - C4 sense capacitors drawn 77.6 um square instead of 7.76 um: 24 pF on each output
      - model_agreement_typical
-     - caught (sign-off run, layouts redrawn from the patched schematic): 4.75 mV at tt; 4.0 mV with only the OTA drawn
+     - caught (sign-off run, layouts redrawn from the patched schematic): 4.75 mV at tt; 4.0 mV with only the OTA drawn; 3.43 mV in the repair run
    * - tests/faults/layout_dummy_resistor_floating.patch
      - a dummy resistor with one head open in the drawn OTA
-     - lvs:ota
-     - caught (OTA sign-off)
+     - lvs:spicla_ota
+     - caught (OTA sign-off; repair run)
    * - tests/faults/top_port_wired_by_name.patch
      - the top level wires each leaf port to the bus of its own name: the OTA's inp and inn on the macro's inputs
      - lvs:spicla_sh
-     - caught (macro sign-off)
+     - caught (macro sign-off; repair run)
+   * - tests/faults/ota_trim_diodes_left_out.patch
+     - the trim pins' antenna diodes left out of the OTA, schematic and layout alike, so that LVS still matches
+     - antenna_violations
+     - caught (repair run): 3 violations
+   * - tests/faults/lef_met5_over_rings.patch
+     - the LEF blocks met5 over the whole macro, rings included, as L6 first had it
+     - integration_supply
+     - caught (repair run): the stock flow's grid refuses VDD (PDN-0006)
 
 With the C4 slip (OTA-only run) the outputs settle with a 4.3 us time constant instead of
 0.84 us, and in the sample phase they no longer return fully to the common mode, so a held value depends on the one

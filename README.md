@@ -28,11 +28,11 @@ generates in ngspice.
 
 | pin | direction | function |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
+| VDD, VSS | supply | 1.62 to 1.98 V, on two met4 rings |
 | inp, inn | in | differential input, common mode vdd/2 |
 | outp, outn | out | held output, outp = +(inp - inn) sampled |
 | vcm | in | output common-mode reference, vdd/2 |
-| iref | in | 100 nA into the pin from a source tied to vdd |
+| iref | in | 100 nA into the pin from a source tied to VDD |
 | clk | in | 20 kHz; high samples, low holds |
 | trim0, trim1, trim2 | in, static | code = 4 trim2 + 2 trim1 + trim0; code 0 is untrimmed |
 
@@ -52,15 +52,16 @@ block runs of that S/H, and the noise row is an estimate from .noise, because ng
 periodic noise analysis. The four specification corners are joined by an own corner, fs_cold (fs,
 1.62 V, 0 C, high res and cap), where the start-up detector's release level is highest.
 
-In the CI run of 2026-12-24 (`.ci/run` in a fresh clone, started 17:22 UTC, 43 min 31 s on 8
-cores; again at 19:18 and 20:04 UTC after changes that left every layout the same, 40 and 45 min,
-same figures) all three configurations give SIGNOFF PASS. Every binding row is met at every corner. The
-trim chose code 7 at every corner but tt (code 6). The model's SNDR is 67.2 to 68.3 dB (limit 48)
-and its held outputs agree with the transistors' within 0.11 mV (limit 1 mV). The stretch row on
-noise is missed at 70 C (155.7 uV rms at ss_hot, limit 150) and is listed in signoff/pending, with
-one more open item: the drawn clock generator closes S1a 3 to 6 ns after S1, so a full-scale
-reversal kicks the summing nodes past the OTA's input window for about a nanosecond at the start
-of sampling (doc/design-notes.md).
+In the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, started 03:16 UTC,
+27 min 2 s on 8 cores, 196 CPU minutes) all three configurations give SIGNOFF PASS. Every
+binding row is met at every corner. The trim chose code 7 at every corner, but the trim's whole
+range is 0.005 to 0.007% of gain error, below what one tester reading resolves (doc/datasheet.md
+gives the averaging it needs; open item trim_authority). The model's SNDR is 66.7 to 67.9 dB
+(limit 48), its held outputs agree with the transistors' within 0.12 mV and its output 6 us
+after clk falls within 0.07 mV (limits 1 mV). The stretch row on noise, now with the sampling
+phase's own .noise in the estimate, is missed at tt, ss_hot and ff_hot (152.6 to 165.5 uV rms,
+limit 150) and is listed in signoff/pending with two more open items: the trim's authority, and
+the antenna rule, which signoff does not check and an own bench holds.
 
 Own rows of signoff/spicla.toml, same run (every leaf extracted):
 
@@ -68,34 +69,41 @@ Own rows of signoff/spicla.toml, same run (every leaf extracted):
 |---|---|---|---|
 | step overshoot at each of the 8 codes (%) | <= 5 | all five | 0.08 |
 | step overshoot at the trimmed code (%) | <= 5 | all five | 0.08 |
-| PPFB loop gain L at code 7, 6 mismatch seeds | <= 0.8 | ss_cold | 0.23 |
+| PPFB loop gain L at code 7, 6 mismatch seeds | <= 0.8 | ss_cold | 0.24 |
 | differential phase margin at code 7, 6 seeds (deg) | >= 60 | ss_cold | 79 |
 | step overshoot at code 7, 6 seeds (%) | <= 5 | ss_cold | 0.08 |
 | supply current, 20 seeds (uA) | <= 3.0 | tt | 1.63 |
-| held error, nominal code, 10 seeds (mV / LSB) | <= 9.5 | tt | 0.2 / 0.05 |
-| output common mode in hold, codes 0 and 7, 10 seeds (mV from vcm) | within +/-30 | ss_cold | -22 |
-| OTA current in hold, codes 0 and 7, 10 seeds (uA) | <= 2.4 | ss_cold | 1.13 |
-| start-up detector release margin, 10 seeds (mV) | >= 50 | fs_cold | 205 |
+| held error, nominal code, 10 seeds (mV / LSB) | <= 9.5 | tt | 0.25 / 0.06 |
+| output common mode in hold, codes 0 and 7, 10 seeds (mV from vcm) | within +/-30 | ss_cold | -20 |
+| OTA current in hold, codes 0 and 7, 10 seeds (uA) | <= 2.4 | ss_cold | 1.17 |
+| start-up detector release margin, 10 seeds (mV) | >= 50 | fs_cold | 195 |
 | model agreement at tt, the model fault's row (mV) | <= 1 | tt | 0.10 |
+| model against transistors 6 us after clk falls, full-scale reversals (mV) | <= 1 | ss_cold | 0.07 |
+| OTA back in reset after a full-scale reversal (us) | <= 20 | ss_hot | 5.8 |
 
-The drawn macro (doc/spicla_sh_layout.png) measures 173.6 x 327.1 um within its LEF outline, with
-the OTA (doc/ota_layout.png) at 137.7 x 121.8 um. `signoff run signoff/spicla_sh.toml`, same run,
-passes Magic and KLayout DRC, netgen LVS and extraction of the five leaves and the top, and the
-LEF check, and holds its own rows at the four specification corners: on the whole macro's
-extraction a held error of 0.29 mV at worst, 1.52 uA of supply current and a pedestal of 0.12 mV;
-sump and sumn carry wiring within 0.02% of each other and outp and outn within 0.6%; and on each
-extracted leaf the bias mirrors, switch resistances, clock timing and currents of the plan, the
-thinnest margin being a skew of 1.72 ns between a clock phase and its complement at ss_cold
-(limit 2 ns). `signoff run signoff/ota.toml` holds the OTA alone to at least 52 dB of open-loop
-gain at codes 0 and 7: 66.0 dB at worst (ss_hot). The comparison with schematics, `make
-schematic`, was last run before the leaves were drawn. doc/design_review.rst traces each review
-finding, the crossings, the mismatch rows and the planted faults to their runs, and
-doc/design-notes.md keeps each design failure with its cause and fix.
+The drawn macro (doc/spicla_sh_layout.png) measures 179.0 x 427.7 um within its LEF outline, with
+the OTA (doc/ota_layout.png) at 144.5 x 121.8 um. Its supplies are two met4 rings (VDD outside,
+VSS inside) that a standard power grid's met5 straps reach from any side, its signal pins sit on
+met3 tracks at the right edge, the analog ones 10 um below the digital ones, and the LEF gives
+each pin its gate and diffusion area. `signoff run signoff/spicla_sh.toml`, same run, passes Magic
+and KLayout DRC, netgen LVS and extraction of the five leaves and the top, and the LEF check, and
+holds its own rows at the four specification corners: on the whole macro's extraction a held
+error of 0.35 mV at worst, 1.53 uA of supply current, a pedestal of 0.14 mV and 0.86 ns of skew
+between a clock phase and its complement (ss_cold, limit 2 ns); sump and sumn carry wiring within
+0.11% of each other and outp and outn within 0.21%; on each extracted leaf the bias mirrors,
+switch resistances, CMFB sensing, clock timing and currents of the plan; Magic's antenna check
+finds 0 violations on every cell; and the stock OpenROAD flow places, powers and routes the macro
+in a small top with a trim register (tests/cases/integration) with 0 unconnected supply pins,
+0 route and 0 antenna violations. `signoff run signoff/ota.toml` holds the OTA alone to at least
+52 dB of open-loop gain at codes 0 and 7: 66.0 dB at worst (ss_hot). The comparison with
+schematics, `make schematic`, was last run before the leaves were drawn. doc/design_review.rst
+traces each review finding, the crossings, the mismatch rows and the planted faults to their
+runs, and doc/design-notes.md keeps each design failure with its cause and fix.
 
 ![Function bench at tt](doc/function_tt.png)
 
-The plot is made by benches/plot_function.py from the function bench's record (`make plots`, the
-whole S/H at tt, code 5, every leaf extracted).
+The plot is made by benches/plot_function.py from the function bench's record of the CI run above
+(`make plots` remakes it; the whole S/H at tt, code 5, every leaf extracted).
 
 ## Use
 
@@ -129,7 +137,7 @@ against the layout) and plants the faults listed in each configuration. There ar
 |---|---|---|
 | signoff/spicla.toml | models | the specification's rows on the whole S/H, each leaf extracted from its layout, the top level's wiring from its schematic; the real-number model |
 | signoff/ota.toml | analog | the drawn OTA alone: DRC, LVS, extraction, open-loop gain |
-| signoff/spicla_sh.toml | analog | the drawn macro: DRC, LVS and extraction of the five leaves and the top, the LEF, rows on the whole macro's flat extraction and on each leaf |
+| signoff/spicla_sh.toml | analog | the drawn macro: DRC, LVS and extraction of the five leaves and the top, the LEF, rows on the whole macro's flat extraction and on each leaf, antennas (Magic) and the macro in the stock OpenROAD flow |
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (signoff/pending), which `make test` prints.
@@ -138,16 +146,16 @@ everything that failed is on the pending list (signoff/pending), which `make tes
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file: bias, ota, cmfb, sampler, clkgen, and the top spicla_sh (wiring only) |
-| benches/ | one bench a specification row; benches/blocks/ the block benches |
+| cells/ | one block a file: spicla_bias, spicla_ota, spicla_cmfb, spicla_sampler, spicla_clkgen, and the top spicla_sh (wiring only) |
+| benches/ | one bench a specification row, the macro's antenna and integration benches; benches/blocks/ the block benches |
 | sizing/ | gm/ID table generator and the sizing sheets of each block |
-| spicla/ | measurements, the trim procedure and its command, the model's fits and runs, the noise estimate, the datasheet table (tested in tests/) |
+| spicla/ | measurements, the trim procedure and its command, the model's fits and runs, the noise estimate, the readers of Magic's and the flow's reports, the datasheet table (tested in tests/) |
 | model/ | the real-number SystemVerilog model (spicla_sh.sv) and its testbench, for Icarus |
 | layout/ | a gdstk script for each leaf and one for the top (spicla_sh.py), the shared layers and device primitives (primitives.py), row placer and channel router (rows.py), the layout picture script (plot.py) |
 | lef/ | the macro's LEF abstract and Verilog blackbox, as layout/spicla_sh.py writes them |
 | signoff/ | configurations (spicla.toml, ota.toml, spicla_sh.toml), locked limits, pending list |
 | doc/ | datasheet, review table, design notes, plots |
-| tests/ | pytest tests, test inputs (tests/cases), planted faults (tests/faults) |
+| tests/ | pytest tests, test inputs (tests/cases, the integration top in tests/cases/integration), planted faults (tests/faults) |
 
 The Python packages come from PyPI (numpy, pytest, matplotlib, gdstk); `.ci/run` installs them in
 a virtual environment inside the checkout, and installs Icarus Verilog from the distribution where

@@ -111,8 +111,7 @@ bench (benches/wiring.py) prints the same sums in the sign-off.
   transmission gate and the true phases from an inverter, matched for gate loads alone; the
   wiring slows the gate more. Lining up each stage's NMOS and PMOS halves took the skew to 1.73 ns
   at ss_cold; splitting the rows into two pairs, which narrows the macro by 45 um, took the inner
-  nodes to 12 to 23 fF and left the skew at 1.72 ns. The remaining margin is the thinnest of the
-  leaf rows (clkgen_skew); resizing the drivers, not the layout, would be the next step.
+  nodes to 12 to 23 fF and left the skew at 1.72 ns. The drivers were resized later (below).
 - **Summing nodes kicked past the OTA's window at the start of sampling.** p1a is gated from the
   p1 output net so that it rises after p1; on the schematic it did so 0.4 to 1 ns later. On the
   drawn clock generator the gate stages of that path carry 13 to 19 fF of wiring each, p1 and
@@ -121,12 +120,85 @@ bench (benches/wiring.py) prints the same sums in the sign-off.
   reversal the summing node follows by up to 0.48 V (ss_cold; 0.26 to 0.29 V before) against the
   window's lower edge at -0.35 V, for about 1 ns while the OTA is in reset (trimmed bench's
   summing_excursion_v, sign-off run of 2026-12-24 18:00 UTC). Every held-error row still passes
-  with 0.2 mV. Not mended yet: the fix belongs in the clock generator (p1a's rising edge taken
-  from a node ahead of the p1 drivers, with the rise order kept), not in the layout; the item is
-  listed in signoff/pending.
+  with 0.2 mV. Closing S1a ahead of S1 would still leave most of the kick, because S1a's 59 kOhm
+  is larger than S1's 20 kOhm and the source's 1 kOhm, so the case was closed by analysis: the
+  trimmed bench times the OTA's return to its reset level (within 1 mV) after the reversals and
+  after the ramp's steps, and prints the held error without the reversals. After a reversal the
+  output is back within 4.8 to 5.8 us, against 5.3 to 6.6 us after a ramp step, in a reset of
+  24.9 us, and the held error is 0.22 to 0.25 mV with the reversals against 0.15 to 0.20 mV
+  without (trimmed bench at the five corners, sign-off run of 2026-12-25 03:16 UTC). An own row
+  (kick_recovery, at most 20 us) keeps it.
+
+## Macro repairs for tape-out and integration
+
+A review of the drawn macro as an integrator and a mask shop read it found the faults below.
+Figures are from the runs named in each entry; the sign-off run is `.ci/run` in a clean clone,
+started 2026-12-25 03:16 UTC.
+
+- **Three trim nets over the antenna rule.** Magic's antenna check (`extract all`, `antennacheck
+  debug`, `antennacheck`) found ratios of 735, 722 and 708 on met2 against the rule's 400 on
+  trim0 to trim2 in the OTA, and the same three in the macro: each net's met1 tracks and its
+  110 um port spine end on the two trim inverters' gates alone (0.126 um2). signoff checks no
+  antennas, so its drc passed. Each trim pin, and clk, which reaches only the Schmitt trigger's
+  gates, now has a 0.65 um square n+ diode to the substrate in its leaf (sizing/antenna.py):
+  with 0.42 um2 of diffusion the met2 limit rises to about 2,770. Every cell reports 0
+  violations; the slip is kept as tests/faults/ota_trim_diodes_left_out.patch.
+- **Supply pins out of a power grid's reach.** vdd and vss were each one 2 um met2 square on the
+  bottom edge under an obstruction of met1 to met5. With those names the stock flow's global
+  connections (^VDD$, ^VSS$, VPWR, VGND) matched nothing, and the flow left the macro unpowered
+  with only a warning (PDN-0231); its own power-grid check passed, since it looks at the shapes
+  on the grid's nets. Named VDD and VSS, the same pins stopped the flow (PDN-0006, blocked by the
+  met3 to met5 obstructions). The supplies are now two concentric met4 rings named VDD and VSS,
+  whose right sides widen into planes over the channel, and the LEF blocks met5 over the leaves
+  only (trial floorplans in the stock flow, 2026-12-24 23:00 to 23:20 UTC).
+- **Grid straps stopped short of the inner ring.** With the macro against the core's right edge
+  the flow's final check failed on VSS (PSM-0069): the grid cuts its met5 straps 3.6 um before
+  a met5 blockage (the grid's 2 um halo and the 1.6 um met5 space), so straps from the left
+  reached the outer ring at 1 to 3 um but not the inner one at 4 to 6 um. The leaves, and the
+  met5 blockage, now keep 4 um inside the inner ring on every side (MET5_REACH).
+- **Analog outputs buffered by the flow.** The first integration run put a clkdlybuf4s50 on each
+  of outp and outn, because the flow buffers every port of a block. The datasheet now tells the
+  integrator to set DONT_BUFFER_PORTS and dont_touch on the analog nets, and the integration
+  bench holds the cells on analog nets to 0.
+- **Global placement of the small top took four minutes.** With a dozen cells in a core the size
+  of the macro, the placer ran 400 iterations over a fine bin grid (3_3_place_gp: 177 s of CPU).
+  A 16 by 16 bin grid and no timing or routability loops bring the whole flow to 15 s.
+- **Summing nodes 4.3% apart with the hold array in two rows.** The hold capacitors now lie in two
+  common-centroid rows inside a ring of dummy units. In each row's channel sumn took the track
+  next to the rail above, sump the one next to the pins: 7 fF more on sumn, 6.8 fF of it to
+  VSS. The second row's channel now runs in the mirror order, and at the top the summing-node
+  buses lie between two trim buses of one length (trim0 had lain beside sumn alone): 0.55%, then
+  0.11% (wiring bench while drawing; 0.11% in the sign-off run).
+- **No place for the left plates' spines.** With two rows of capacitors, lp and ln could not rise
+  between the units (1.5 um apart against the 3.3 um a spine needs beside a MIM). The row router
+  now looks up to 40 um beyond a net's pins for a spine, short of the port spines, where the top
+  runs its stubs; lp and ln rise at the array's left edge.
+- **Clock skew of 1.9 ns on the whole macro.** A bench on the flat extraction of the macro
+  (benches/macro_clock.sp) read 1.94 ns between p2 and p2b at ss_cold: the drawn phases carry 75
+  to 120 fF of wiring where the sizing had assumed 5 fF, and the minimum nfet drivers slowed the
+  falling edges. The sizing now takes each phase's wiring from the macro's extraction and sizes
+  the nfets for 1 ns edges. Pfets for equal currents (4.5 times as wide) left 1.64 ns, because
+  the minimum stages ahead of the drivers then switch slowly; pfets twice the nfets give 0.86 ns
+  (macro_clock at ss_cold, sign-off run; 0.25 to 0.72 ns at the other corners).
+- **Leaf cells named like any other block.** The GDS held cells named bias, clkgen, cmfb, ota and
+  sampler, which would collide with other IP in the SAR's merged GDS. They are now spicla_bias,
+  spicla_clkgen, spicla_cmfb, spicla_ota and spicla_sampler, in the schematics too.
 
 ## Benches and measurements
 
+- **Trim readings moved with the next input.** The trim bench read the held output of the last
+  hold before the input changed, and the input changes in the middle of that hold: the held
+  value moves by 80 uV for the 0.8 V step (-79 to -81 dB of feedthrough in hold). The tester
+  reads each input now on a hold during which it stays, and the bench prints its own resolution
+  of a reading from two such holds in a row (0.0002 to 0.0008% of gain error) and the
+  feedthrough (trimmed bench at the five corners, sign-off run).
+- **CI over 30 minutes with every leaf extracted.** The whole .ci/run took 43 min. The transient
+  step bound now follows what each run reads: 500 ns where only held values, averages and the
+  step's peak are read (within 1 uV, 0.1 nA and 0.01% of the 100 ns or 50 ns run), 100 ns where a
+  settling time or a trajectory is read, and 50 ns where the model's settling is fitted; the
+  supply bench averages two periods, the loops bench runs its codes and seeds side by side, and
+  the three configurations run side by side in `make test`: 27 min 2 s (196 CPU minutes) in the
+  sign-off run, with the antenna and integration benches.
 - **Planted circuit faults no longer caught.** Once every leaf was drawn, the two circuit faults
   (the S2 PMOS on the wrong phase, the C4 capacitors ten times too large) patched cells/*.spice
   while the benches simulated the layouts drawn before the patch, so signoff found "no item went
@@ -241,6 +313,19 @@ estimate (spicla/noise.py) for the noise of a held sample.
   slew rate is now the steepest slope over any 100 ns window: 1.2 V/us at tt, with the time
   constant 0.84 us from the decay between 10% and 0.3% of the step (model bench, sign-off run of
   11:57 UTC, extracted OTA).
+- **The model lagged the transistors early in the hold.** With slewing then exponential settling
+  the model was about 100 mV off 1 us after p2 rose and 0.4 to 1 mV at 6 us after clk fell, where
+  the SAR may start: the transistors wait about 240 ns after p2, then slew, then settle faster
+  than the small-signal time constant while the error is large (the class AB boost). The model's
+  error now decays at (knee/tau) sinh(|e|/knee), capped at the slew rate, after a response
+  delay, both fitted from the full-scale holds; the own row model_trajectory_agreement holds the
+  difference at 6 us to 1 mV (0.02 to 0.07 mV at the five corners, sign-off run).
+- **The noise estimate left the sampling phase out.** It added 4 kT/C for two phases on two
+  sides, but closing S2 samples nothing, and the OTA noise frozen on the hold capacitors when p1a
+  opens was missing: a .noise of the sampling configuration gives 104.6 uV at tt against the
+  91 uV that the term added. The estimate is now the hold-phase .noise plus that second run, in
+  power: 152.6 uV rms at tt (144.2 before), so the stretch row is missed at tt too (sign-off
+  run).
 - **Noise over the stretch limit at 70 C.** The estimate gives 156.1 uV rms at ss_hot and 155.8
   uV at ff_hot against 150 uV (sign-off run of 11:12 UTC, extracted OTA), and 155.7 and 154.9 uV
   with every leaf extracted (sign-off run of 18:00 UTC). kT/C of the two 2 pF capacitors is
