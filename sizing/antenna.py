@@ -8,6 +8,8 @@ the diodes alone, in the form of the other sizing scripts (area and perimeter as
 
 import argparse
 
+import device_table
+
 # MET1 TO MET5 SIDE-AREA RATIO AGAINST DIFFUSION AREA (um2), sky130_fd_sc_hd.tlef
 RATIO_PWL = ((0.0, 400.0), (0.0125, 400.0), (0.0225, 2609.0), (22.5, 11600.0))
 # the ratio Magic found on the trim nets without diodes: their met2 spine in the OTA
@@ -34,11 +36,7 @@ def ratio_limit(diffusion):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--devices", action="store_true",
-                        help="list cell, instance, model, area, perimeter and count, one a line")
-    if parser.parse_args().devices:
-        for cell, name, model, area, perimeter, count, _ in DEVICES:
-            print(f"{cell} {name} sky130_fd_pr__{model} {area:g} {perimeter:g} {count}")
+    if device_table.parse_or_list(parser, DEVICES, columns="area, perimeter and count") is None:
         return
     print(f"ratio limit without a diode {ratio_limit(0.0):.0f}; worst found on a gate-only net {WORST_WITHOUT:.0f}")
     for cell, name, model, area, perimeter, _, reason in DEVICES:

@@ -16,6 +16,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from spicla import kit  # noqa: E402
+import device_table  # noqa: E402
 
 CELL = ROOT / "cells" / "spicla_clkgen.spice"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -179,11 +180,7 @@ def cell_gates():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--devices", action="store_true",
-                        help="list cell, instance, model, W, L and nf of every device, one a line")
-    if parser.parse_args().devices:
-        for cell, name, model, width, length, fingers, _ in DEVICES:
-            print(f"{cell} {name} {model} {width:g} {length:g} {fingers}")
+    if device_table.parse_or_list(parser, DEVICES, model_prefix="") is None:
         return 0
 
     dd = {c: device_data(c) for c in CORNERS}

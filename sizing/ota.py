@@ -7,6 +7,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import device_table  # noqa: E402
 import gmid_lookup as g  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -178,11 +179,7 @@ def small_signal(corner, code):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--devices", action="store_true",
-                        help="list cell, instance, model, W, L and nf of every device, one a line")
-    if parser.parse_args().devices:
-        for cell, name, model, width, length, fingers, _ in DEVICES:
-            print(f"{cell} {name} sky130_fd_pr__{model} {width:g} {length:g} {fingers}")
+    if device_table.parse_or_list(parser, DEVICES) is None:
         return
 
     print("INPUT WINDOW (offsets from vcm, V; needed -0.30 .. +0.30; node C headroom to vdd)")

@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spicla import kit  # noqa: E402
+import device_table  # noqa: E402
 
 # BUDGET CORNER AND SIGNAL RANGES
 CORNER = "ss_cold"
@@ -184,12 +185,8 @@ DEVICES = [
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=str(ROOT / "build" / "sizing" / "switches"))
-    parser.add_argument("--devices", action="store_true",
-                        help="list cell, instance, model, W, L and nf of every device, one a line")
-    args = parser.parse_args()
-    if args.devices:
-        for cell, name, model, width, length, fingers, _ in DEVICES:
-            print(f"{cell} {name} sky130_fd_pr__{model} {width:g} {length:g} {fingers}")
+    args = device_table.parse_or_list(parser, DEVICES)
+    if args is None:
         return
     workdir = pathlib.Path(args.workdir)
 
