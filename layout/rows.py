@@ -174,7 +174,7 @@ def build(cell, schematic, plan_of, near_tracks=(), paired=None):
         next_rail = rails[index + 1] if index + 1 < len(plan) else None
         nets = list(dict.fromkeys(net for _, _, net in sorted(pins)))
         # a (kind, groups, align, tracks) row orders its own channel
-        order = plan[index][3] if len(plan[index]) > 3 else near_tracks
+        order = align[1] if len(align) > 1 else near_tracks
         nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         tracks = {}
         for net in nets:

@@ -243,7 +243,8 @@ def build(schematics):
     missing = set(ports) - set(pins) - set(supply_pins)
     if missing:
         raise ValueError(f"macro ports without a pin: {sorted(missing)}")
-    shape = {"size": (width_macro, height), "pins": {net: pins[net] for net in ports if net in pins},
+    shape = {"size": (width_macro, height), "ports": ports,
+             "pins": {net: pins[net] for net in ports if net in pins},
              "supplies": supply_pins, "interior": tuple(snap(v) for v in interior)}
     return blocks, top, shape, nets
 
@@ -307,7 +308,7 @@ def uncovered(outline, rectangles):
     return sorted(boxes, key=lambda b: (b[1], b[0]))
 
 
-def lef(shape, antenna, ports):
+def lef(shape, antenna):
     width, height = shape["size"]
     gate, diffusion, _ = antenna
     rect = "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format
@@ -323,7 +324,7 @@ def lef(shape, antenna, ports):
         f"  SIZE {width:.3f} BY {height:.3f} ;",
         "  SYMMETRY X Y R90 ;",
     ]
-    for net in ports:
+    for net in shape["ports"]:
         lines += [f"  PIN {net}"]
         if net in SUPPLIES:
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[net]} ;", "    PORT", "      LAYER met4 ;"]
@@ -373,13 +374,12 @@ def main():
     out = pathlib.Path(args.out)
     schematics = pathlib.Path(args.schematics)
     blocks, top, shape, nets = build(schematics)
-    ports, _ = read_schematic(schematics / f"{CELL}.spice", CELL)
     for name, block in blocks.items():
         write_gds([block.draw.cell], out / "layout" / f"{name}.gds")
     write_gds([top.cell] + [block.draw.cell for block in blocks.values()], out / "layout" / f"{CELL}.gds")
     (out / "lef").mkdir(parents=True, exist_ok=True)
-    (out / "lef" / f"{CELL}.lef").write_text(lef(shape, antenna_areas(schematics, nets), ports))
-    (out / "lef" / f"{CELL}.v").write_text(blackbox(ports))
+    (out / "lef" / f"{CELL}.lef").write_text(lef(shape, antenna_areas(schematics, nets)))
+    (out / "lef" / f"{CELL}.v").write_text(blackbox(shape["ports"]))
     (x0, y0), (x1, y1) = top.cell.bounding_box()
     width, height = shape["size"]
     print(f"{CELL}: outline {width:.2f} x {height:.2f} um = {width * height:.0f} um2, "
