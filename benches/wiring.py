@@ -14,7 +14,7 @@ CLOCKS = ("clk", "p1", "p1b", "p1a", "p1ab", "p2", "p2b")
 def main():
     table = wiring.capacitors(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), CELL)
     femto = 1e15
-    for net in ("sump", "sumn", "outp", "outn", "xota_x1", "xota_x2"):
+    for net in ("sump", "sumn", "outp", "outn", "xota_x1", "xota_x2", "xota_z"):
         print(f"{net}: {wiring.total(table, net) * femto:.2f} fF")
 
     # An output coupled to its own summing node carries no charge in sample (S1a shorts them)
@@ -32,7 +32,11 @@ def main():
 
     print(f"summing_mismatch_pct = {wiring.mismatch_pct(table, 'sump', 'sumn'):.4g}")
     print(f"output_mismatch_pct = {wiring.mismatch_pct(table, 'outp', 'outn'):.4g}")
+    # X and Y of the OTA: their capacitance sets the pole that bounds the positive feedback
+    print(f"x_wiring_ff = {wiring.total(table, 'xota_x1') * femto:.4g}")
+    print(f"y_wiring_ff = {wiring.total(table, 'xota_x2') * femto:.4g}")
     print(f"xy_mismatch_pct = {wiring.mismatch_pct(table, 'xota_x1', 'xota_x2'):.4g}")
+    print(f"xy_coupling_ff = {wiring.coupling(table, 'xota_x1', 'xota_x2') * femto:.4g}")
     print(f"output_coupling_ff = {abs(same - cross) / 2 * femto:.4g}")
     print(f"clock_coupling_ff = {max(skews.values()) * femto:.4g}")
 

@@ -52,6 +52,7 @@ TAP_HALF = 0.205        # tap strip 0.41 tall
 TAP_TO_DIFF = 0.5
 TAP_TO_RES = 0.8        # keeps the tap's psdm 0.38 from the resistors'
 CAP_KEEPOUT = 1.5       # unrelated met3 from a MIM (capm.11 1.34, capm.2b 1.2)
+BAR_TOP = 0.25          # a gate bar's top above the diffusion: 0.1 clear of it, 0.15 of poly
 
 
 
@@ -131,19 +132,21 @@ def finger_width(length):
     return 2 * contact_length(length) + length
 
 
-def mos_finger(draw, x, yb, width, length, lvt, pin_y, nets):
-    """One finger, source left and drain right; returns its pins and right edge."""
+def mos_finger(draw, x, yb, width, length, lvt, pin_y, nets, gate_pin=True):
+    """One finger, source left and drain right; returns its pins and right edge. Without
+    gate_pin its gate is only the poly strap, for a gate bar to join."""
     contact = contact_length(length)
     yt = yb + width
     xs, xg, xd = x + contact / 2, x + contact + length / 2, x + 1.5 * contact + length
     draw.box(DIFF, x, yb, x + 2 * contact + length, yt)
-    draw.box(POLY, x + contact, yb - 0.13, x + contact + length, yt + 0.485)
-    if length < 0.27:
+    draw.box(POLY, x + contact, yb - 0.13, x + contact + length, yt + (0.485 if gate_pin else BAR_TOP))
+    if length < 0.27 and gate_pin:
         draw.box(POLY, xg - 0.135, yt + 0.1, xg + 0.135, yt + 0.485)
-    # gate contact 0.235 from the diffusion: the p+ rule, kept for both types
-    draw.box(LICON, xg - 0.085, yt + 0.235, xg + 0.085, yt + 0.405)
-    draw.box(NPC, xg - 0.185, yt + 0.135, xg + 0.185, yt + 0.505)
-    draw.box(LI, xg - 0.085, yt + 0.155, xg + 0.085, pin_y + 0.085)
+    if gate_pin:
+        # gate contact 0.235 from the diffusion: the p+ rule, kept for both types
+        draw.box(LICON, xg - 0.085, yt + 0.235, xg + 0.085, yt + 0.405)
+        draw.box(NPC, xg - 0.185, yt + 0.135, xg + 0.185, yt + 0.505)
+        draw.box(LI, xg - 0.085, yt + 0.155, xg + 0.085, pin_y + 0.085)
     count = max(1, int((width - 0.12 + 0.17) / 0.34 + 1e-6))
     first = yb + (width - (2 * count - 1) * 0.17) / 2
     for xc in (xs, xd):
@@ -154,10 +157,18 @@ def mos_finger(draw, x, yb, width, length, lvt, pin_y, nets):
     if lvt:
         draw.box(LVTN, x + contact - 0.18, yb - 0.18, x + contact + length + 0.18, yt + 0.18)
     drain, gate, source = nets
-    for xc in (xs, xg, xd):
-        draw.pin_stack(xc, pin_y)
     pins = [(xs, pin_y, source), (xg, pin_y, gate), (xd, pin_y, drain)]
+    if not gate_pin:
+        del pins[1]
+    for xc, _, _ in pins:
+        draw.pin_stack(xc, pin_y)
     return pins, x + 2 * contact + length
+
+
+def gate_bar(draw, x0, x1, yt):
+    """Poly joining the gate straps of a run of fingers, from x0 to x1, above their diffusion
+    top yt: 0.1 clear of the diffusion and of the least poly width, as little poly as joins them."""
+    draw.box(POLY, x0, yt + 0.1, x1, yt + BAR_TOP)
 
 
 def diode(draw, x, yb, device, pin_y, net):

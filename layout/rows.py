@@ -16,8 +16,9 @@ import gdstk
 
 from primitives import (CAP_KEEPOUT, GRID, GROUP_GAP, MET1, MET2, MET2_LABEL, MET2_PIN, MET3, NSDM,
                         NWELL, PSDM, RES_HEAD, SPINE_PITCH, TAP_HALF, TAP_TO_DIFF, TAP_TO_RES,
-                        TRACK_PITCH, UNIT_GAP, VIA1, VIA2, Drawing, diode, dummy_resistors, finger_height,
-                        finger_width, is_diode, mim, mos_finger, read_schematic, resistor_array, snap, tap_strip)
+                        TRACK_PITCH, UNIT_GAP, VIA1, VIA2, Drawing, contact_length, diode, dummy_resistors,
+                        finger_height, finger_width, gate_bar, is_diode, mim, mos_finger, read_schematic,
+                        resistor_array, snap, tap_strip)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PORT_MARGIN = 2.0  # from the widest row to the first port spine
@@ -26,10 +27,12 @@ SPINE_REACH = 40.0  # an inner net's spine may stand this far beyond its pins, p
 
 @dataclass
 class Resistors:
-    """An interdigitated res_high_po array: columns (a resistor name each, None for a dummy)."""
+    """An interdigitated res_high_po array: columns (a resistor name each, None for a dummy).
+    A resistor in turned brings its second node out at its first column."""
     columns: list
     names: list
     body: float
+    turned: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -38,6 +41,23 @@ class Dummy:
     matched devices beside it see the same surroundings as those inside the group. netgen drops
     it as a shorted dummy, so the schematic does not list it."""
     like: str
+
+
+@dataclass(frozen=True)
+class Flipped:
+    """A finger of device name drawn with its drain left and its source right, so that a row can
+    be the mirror image of another about an axis."""
+    name: str
+
+
+class GateBus(list):
+    """A group of fingers of one gate net whose gates a poly bar joins above their diffusion,
+    contacted on finger contact alone: the others have no gate pin and add no gate stub.
+    Dummies may stand at its ends, off the bar."""
+
+    def __init__(self, fingers, contact=0):
+        super().__init__(fingers)
+        self.contact = contact
 
 
 @dataclass
@@ -58,7 +78,8 @@ def passive_row(draw, devices, items, x0, yb, rail):
                 wanted = devices[name]["params"]["l"]
                 if abs(drawn - wanted) > 1e-3 * wanted:
                     raise ValueError(f"{name}: segments give {drawn:.3f} um, the schematic {wanted} um")
-            resistors = {name: devices[name]["nodes"][:2] for name in item.names}
+            resistors = {name: devices[name]["nodes"][:2][::-1 if name in item.turned else 1]
+                         for name in item.names}
             new, right = resistor_array(draw, x, yb, item.columns, item.body, resistors)
             pins += dummy_resistors(draw, x, yb, item.columns, item.body, rail)
             top = max(top, yb + item.body + 2 * RES_HEAD)
@@ -79,7 +100,9 @@ def passive_row(draw, devices, items, x0, yb, rail):
 
 
 def owner(name):
-    return name.like if isinstance(name, Dummy) else name
+    if isinstance(name, Dummy):
+        return name.like
+    return name.name if isinstance(name, Flipped) else name
 
 
 def finger_pitch(device):
@@ -96,7 +119,18 @@ def mos_row(draw, devices, kind, groups, x0, yb, rail):
     pin_y = yb + tallest + 0.85
     x, pins = x0, []
     for group in groups:
-        for name in group:
+        bus = isinstance(group, GateBus)
+        if bus:
+            # its dummies stand at its ends, off the bar
+            inner = [k for k, n in enumerate(group) if not isinstance(n, Dummy)]
+            if not inner or inner != list(range(inner[0], inner[-1] + 1)) or group.contact not in inner:
+                raise ValueError(f"a gate bus has its dummies at its ends and its contact on a finger: {list(group)}")
+            if any(isinstance(n, (int, float)) or is_diode(devices[owner(n)]) for n in group):
+                raise ValueError(f"a gate bus holds transistor fingers alone: {list(group)}")
+            if len({(devices[owner(group[k])]["nodes"][1], finger_height(devices[owner(group[k])]),
+                     devices[owner(group[k])]["params"]["l"]) for k in inner}) != 1:
+                raise ValueError(f"a gate bus joins fingers of one gate net, width and length: {list(group)}")
+        for k, name in enumerate(group):
             if isinstance(name, (int, float)):
                 x += name
                 continue
@@ -114,9 +148,18 @@ def mos_row(draw, devices, kind, groups, x0, yb, rail):
             if device["nodes"][3] != rail:
                 raise ValueError(f"{owner(name)}: body on {device['nodes'][3]}, the row's tap on {rail}")
             nets = [rail] * 3 if isinstance(name, Dummy) else device["nodes"][:3]
+            if isinstance(name, Flipped):
+                nets = nets[::-1]
+            on_bar = bus and inner[0] <= k <= inner[-1]
             new, right = mos_finger(draw, x, yb, finger_height(device), device["params"]["l"],
-                                    device["model"].endswith("_lvt"), pin_y, nets)
+                                    device["model"].endswith("_lvt"), pin_y, nets,
+                                    gate_pin=not on_bar or k == group.contact)
             pins += new
+            if on_bar and k == inner[0]:
+                bar_start = x + contact_length(device["params"]["l"])
+            if on_bar and k == inner[-1]:
+                gate_bar(draw, bar_start, right - contact_length(device["params"]["l"]),
+                         yb + finger_height(device))
             x = right + UNIT_GAP
         x += GROUP_GAP - UNIT_GAP
     x1 = x - GROUP_GAP
@@ -144,17 +187,25 @@ def placed_devices(plan):
             elif isinstance(group, Dummy):
                 continue
             else:
-                names += [name for name in group if isinstance(name, str)]
+                names += [owner(name) for name in group if isinstance(name, (str, Flipped))]
     return names
 
 
-def build(cell, schematic, plan_of, near_tracks=(), paired=None):
+def build(cell, schematic, plan_of, near_tracks=(), paired=None, own=(), route_own=None):
     """Draws subcircuit cell of schematic row by row from the bottom. plan_of(devices) gives the
-    rows as (kind, groups): kind "n" or "p" with groups of finger owners, or "passive" with
-    Resistors and MIM names; (kind, groups, "right") ends the row under the widest one's end,
-    near the port spines, and (kind, groups, align, tracks) orders that row's channel by tracks
-    instead of near_tracks. near_tracks take the lowest tracks of every channel in that order;
-    a net in paired places its spine beside its partner's."""
+    rows as (kind, groups): kind "n" or "p" with groups of finger owners (a GateBus among them),
+    or "passive" with Resistors and MIM names; (kind, groups, "right") ends the row under the
+    widest one's end, near the port spines, (kind, groups, x0) starts it at x0, and
+    (kind, groups, align, tracks) orders that row's channel by tracks instead of near_tracks.
+    near_tracks take the lowest tracks of every channel in that order; a net in paired places
+    its spine beside its partner's.
+
+    Nets in own are the block script's: each keeps its track in every channel where it has pins
+    (and, where a row's own tracks list an own name, in that channel too), but no stub, track or
+    spine is drawn for it. route_own(draw, rows) draws them before the other nets are routed, so
+    that their spines keep clear of it; each row has its rail and rail_y, x0, x1, pin_y, tracks
+    (name: y) and own (its pins on own nets, as (x, y, net)). It may return boxes (x0, y0, x1, y1)
+    where no other net's spine may run."""
     ports, devices = read_schematic(schematic, cell)
     plan = plan_of(devices)
     draw = Drawing(cell)
@@ -167,7 +218,11 @@ def build(cell, schematic, plan_of, near_tracks=(), paired=None):
               for (kind, groups, *_), rail in zip(plan, rails)]
     rows, y = [], 0.0
     for index, (kind, groups, *align) in enumerate(plan):
-        x0 = max(widths) - widths[index] if align[:1] == ["right"] else 0.0
+        first = (align or [None])[0]
+        if isinstance(first, (int, float)):
+            x0 = snap(first)
+        else:
+            x0 = max(widths) - widths[index] if first == "right" else 0.0
         pins, x1, pin_y = draw_row(draw, devices, kind, groups, x0, y, rails[index])
         tap_strip(draw, x0, x1, y, kind == "p")
         # channel above: a track a net in order of first pin, the next row's rail on top
@@ -175,17 +230,23 @@ def build(cell, schematic, plan_of, near_tracks=(), paired=None):
         nets = list(dict.fromkeys(net for _, _, net in sorted(pins)))
         # a (kind, groups, align, tracks) row orders its own channel
         order = align[1] if len(align) > 1 else near_tracks
+        # a row's own order also keeps a track for each of the block script's names it lists
+        nets += [name for name in (align[1] if len(align) > 1 else ()) if name in own and name not in nets]
         nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         tracks = {}
         for net in nets:
             if net != next_rail:
                 tracks[net] = pin_y + 0.65 + len(tracks) * TRACK_PITCH
-        rows.append({"rail": rails[index], "rail_y": y, "x0": x0, "x1": x1, "pins": pins,
-                     "tracks": tracks})
+        rows.append({"rail": rails[index], "rail_y": y, "x0": x0, "x1": x1, "pin_y": pin_y,
+                     "pins": [pin for pin in pins if pin[2] not in own],
+                     "own": [pin for pin in pins if pin[2] in own], "tracks": tracks})
         y = pin_y + 0.75 + len(tracks) * TRACK_PITCH
         if next_rail in nets:
             tracks[next_rail] = y
-    spines = route(draw, rows, ports, paired or {})
+    if set(own) & set(ports):
+        raise ValueError(f"ports are routed by the row module: {sorted(set(own) & set(ports))}")
+    keepout = (route_own(draw, rows) or []) if route_own else []
+    spines = route(draw, rows, ports, paired or {}, keepout)
     return Block(draw, spines)
 
 
@@ -221,7 +282,7 @@ def place_spine(net, segments, pins, met2, met3, limit, target=None):
     raise ValueError(f"no place for the spine of {net}")
 
 
-def route(draw, rows, ports, paired):
+def route(draw, rows, ports, paired, keepout=()):
     right = max(row["x1"] for row in rows) + PORT_MARGIN
     segments = {}  # net: [track y, left, right]
     stubs = []
@@ -260,6 +321,7 @@ def route(draw, rows, ports, paired):
                     for p in draw.cell.polygons if (p.layer, p.datatype) == MET2]
     met3 = [(tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1]), CAP_KEEPOUT)
             for p in draw.cell.polygons if (p.layer, p.datatype) == MET3]
+    met3 += [(tuple(box), 0.0) for box in keepout]
     inner = [n for n in segments if len({s[0] for s in segments[n]}) > 1 and n not in ports]
     placed = {}
     for net in sorted(inner, key=lambda n: (n in paired, -len(segments[n]), n)):
