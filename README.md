@@ -81,8 +81,8 @@ Own rows of signoff/spicla.toml, same run (every leaf extracted):
 | model against transistors 6 us after clk falls, full-scale reversals (mV) | <= 1 | ss_cold | 0.07 |
 | OTA back in reset after a full-scale reversal (us) | <= 20 | ss_hot | 5.8 |
 
-The drawn macro (doc/spicla_sh_layout.png) measures 179.0 x 427.7 um within its LEF outline, with
-the OTA (doc/ota_layout.png) at 144.5 x 121.8 um. Its supplies are two met4 rings (VDD outside,
+The drawn macro measured 179.0 x 427.7 um within its LEF outline in that run, with the OTA at
+144.5 x 121.8 um (182.9 x 433.8 and 148.5 x 127.9 um since the OTA routes X, Y and Z itself, below). Its supplies are two met4 rings (VDD outside,
 VSS inside) that a standard power grid's met5 straps reach from any side, its signal pins sit on
 met3 tracks at the right edge, the analog ones 10 um below the digital ones, and the LEF gives
 each pin its gate and diffusion area. `signoff run signoff/spicla_sh.toml`, same run, passes Magic
@@ -99,6 +99,13 @@ in a small top with a trim register (tests/cases/integration) with 0 unconnected
 schematics, `make schematic`, was last run before the leaves were drawn. doc/design_review.rst
 traces each review finding, the crossings, the mismatch rows and the planted faults to their
 runs, and doc/design-notes.md keeps each design failure with its cause and fix.
+
+Since that run the OTA (doc/ota_layout.png; the macro in doc/spicla_sh_layout.png) draws everything
+on its load nodes X and Y as mirror images about one axis and routes X, Y and Z by its own script
+(layout/ota.py). On the macro's extraction X and Y carry 51.5 and 51.2 fF of wiring (137.6 and
+152.5 fF in the CI run), 0.62% apart, with 2.1 fF between them, and Z 23.7 fF (wiring bench,
+2026-12-25 05:18 UTC); the rows x_wiring and y_wiring (at most 40 fF) wait for the revision's
+halved widths (signoff/pending). The OTA's own sign-off (`signoff run signoff/ota.toml`, 05:24 UTC) passes on this drawing, and so do DRC, LVS and extraction of the macro and the antenna bench.
 
 ![Function bench at tt](doc/function_tt.png)
 

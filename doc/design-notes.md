@@ -77,6 +77,48 @@ ota_loops` on the same drawing.
   wiring but raised the FVF crossover and cost 1.5 deg, so they stay in the top PMOS row, where
   C's wiring adds to the 100 fF compensation capacitor.
 
+The entries below are from the wiring bench (`signoff sim signoff/spicla_sh.toml wiring`) on the
+whole macro's extraction of each drawing, 2026-12-25 between 04:20 and 05:20 UTC, and name their
+own runs where they differ; X, Y and Z are xota_x1, xota_x2 and xota_z there.
+
+- **X and Y at 137.6 and 152.5 fF on the shared row routing.** Each finger had its own gate pin,
+  stub and channel track, and the rows interleaved X's devices with Y's, so both nets crossed the
+  whole OTA on tracks beside P1, P2 and each other. Test cells drawn with the row primitives and
+  extracted by Magic (throwaway, 2026-12-25 about 04:00 UTC) put a 0.5/2 finger's gate at 0.70 fF
+  before any track (poly strap, contact, pin) and at 1.3 to 1.6 fF in a routed channel; X has 41
+  gate fingers (M4 and M5) and 19 drains on today's sizes. The OTA now draws everything on X
+  left of one axis and Y's mirror image right of it, each M3, M5 and M4 half is one gate bus (a
+  poly bar of the least width joining the fingers' straps, one contact), and layout/ota.py routes
+  X, Y and Z on met3 trunks beside and on the axis.
+- **X and Y 3.3% apart on the first own routes.** That drawing gave X and Y 59.3 and 57.3 fF:
+  the trim nets' spines, which the row module places near their middle pin, stood 1.5 um beside
+  X's trunk (2.1 fF on X, 0.2 fF on Y), and the gates kept their full straps. Other nets' spines
+  now keep out of the trunks' sidewall halo (Magic's 8 um), and the bars and the straps they join
+  are 0.15 um of poly: 52.4 and 51.3 fF, 2.1% apart.
+- **Summing nodes 1.0% apart with the mirrored input quad.** With each side's M1A and M1B (one
+  input) on that side, inp's track to its port spine at the right edge ran about 11 um further
+  than inn's: sump and sumn 162.96 and 164.61 fF on the macro, against the 1% row. Now X's side
+  holds M1A of X with M1B of Y's side between its halves, the pair that ends on the same node A
+  through equal resistors and so sets M1A's current (common centroid), and Y's side its mirror
+  image: each input has gates on both sides, and the summing nodes are 0.24% apart.
+- **P1 and P2 at 39.0 and 55.2 fF.** P2's spine was still paired beside P1's, so P2 crossed to
+  X's side, with a trim track beside it. The cascodes and the IB1 sources are now mirrored under
+  the M4 halves that feed them, the MIMs on the side of their node C, the degeneration resistors
+  split into two mirrored arrays, and P1 and P2 each have a clear track on both sides: 35.8 and
+  41.2 fF; the rest is the trim nets' spines, which stand beside P2's (open).
+- **X and Y above 40 fF on today's sizes.** After the entries above, X and Y carry 51.5 and
+  51.2 fF, 0.62% apart, with 2.1 fF between them (run of 05:18 UTC). Cut apart and extracted
+  piece by piece, X's 51.5 fF are 24 fF of M4 gate bars (34 fingers, 0.7 fF each), 10 fF on M5
+  (7 drains and the 7-finger bar of the other side), 7 fF on M3's 10 drains with their track,
+  3.5 fF on M1A's two 10 um drains, 6 fF of trunk and 0.9 fF at R1's end. Trunks 1.0, 2.0, 2.5
+  and 3.5 um from the axis changed X by under 0.7 fF, and a gate bar below the diffusion, which
+  no source or drain crosses, faced the tap instead (38.71 against 38.68 fF on the trial netlist
+  below). The floor is the unit finger's own poly: on a trial netlist with the revision's halved
+  widths (M3 5 and M4 10 + 1 + 2 + 4 units of 0.5/2, M5 units of 0.5/4, M1A and M1B W = 10,
+  resistors doubled; `signoff extract` of the OTA alone, 2026-12-25 about 05:10 UTC, the netlist
+  a throwaway copy) the same script gives 37.8 and 38.2 fF, 1.1% apart, 2.3 fF between them.
+  Rows x_wiring and y_wiring stay open until those sizes are in cells/ (signoff/pending).
+
 ## Macro layout
 
 Every leaf is drawn by its own script in layout/ on the shared row placer and channel router
