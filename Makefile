@@ -17,7 +17,7 @@ BLOCK_BENCHES := ota_loops switch_ron clk_timing
 # device probes (@m): on the schematic, whose operating point a C-only extraction keeps
 PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending venv layout layout-plot lef plots gmid sizing blocks crossings schematic model noise datasheet clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot lef plots gmid sizing blocks strongest crossings schematic model noise datasheet clean
 
 # MAIN JOB: the whole S/H at one corner (nominal devices), ramp and step, held samples, figures and a plot
 sim: layout
@@ -109,6 +109,14 @@ schematic: venv
 	sed '/^layout = /d; /^parasitics = /d; s/^include = .*/&\nname = "spicla_schematic"/' $(CONFIG) > build/schematic.toml
 	signoff run build/schematic.toml --only spec || \
 	  echo "make schematic: figures only; its verdict fails on the rows that signoff/pending holds for spicla"
+
+# STRONGEST CASE: the PPFB loop gain and the S/H margins at code 7 with ff devices, high res and
+# cap and 130 nA into iref, over vdd and temp, from the ff_hot header (not in CI); fails if the
+# point of largest L is not the loops bench's strongest case (spicla/strongest.py)
+STRONGEST_OUT := build/strongest
+strongest: layout
+	signoff sim $(CONFIG) strongest --corner ff_hot --out $(STRONGEST_OUT) -j 3; status=$$?; \
+	  cat $(STRONGEST_OUT)/spec/strongest/ff_hot/table.txt; exit $$status
 
 # CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
 crossings: layout

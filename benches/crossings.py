@@ -138,8 +138,7 @@ def ota_loops_at(iref):
     sys.path.insert(0, str(ROOT / "benches" / "blocks"))
     import ota_loops  # noqa: E402
 
-    ota_loops.IREF = iref
-    ota_loops.main()
+    ota_loops.main(iref)
 
 
 def netlist(bench):

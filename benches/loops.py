@@ -1,24 +1,30 @@
-"""Phase margins of the S/H's differential and CMFB loops, broken at the OTA's pins."""
+"""Phase margins of the S/H's differential and CMFB loops, broken at the OTA's pins.
+
+At ff_hot the bench also runs the case of strongest positive feedback (spicla/strongest.py: ff
+devices, high res and cap, the sweep's supply and temperature, 130 nA into iref) from that
+corner's models: every code in the nominal run, and code 7 in each mismatch sample, whose header
+signoff writes with the sample's seed.
+"""
 
 import re
 import sys
 
 import sh_bench as sh
 
-from spicla import kit, loopgain
+from spicla import kit, loopgain, strongest
 
-MISMATCH_CORNER = "ss_cold"  # strongest PPFB: coldest, high-resistance poly
-MISMATCH_SEEDS = range(1, 7)
 CASES = (("hold_mid", 0, 0.0), ("hold_pfs", 0, 0.5), ("hold_nfs", 0, -0.5), ("reset", 1, 0.0))
+STRONG_TEXT = (f"ff devices, high res and cap, {strongest.VDD:g} V, {strongest.TEMP:g} C, "
+               f"iref {strongest.IREF}")
 
 
 # The clock is held static (clk low: hold, clk high: reset). Both loops are opened with
 # Middlebrook's voltage and current injections: the differential loop between each summing node
 # and its OTA input, driven antiphase, and the CMFB loop at the OTA's cmfb pin.
-def circuit(code):
+def circuit(code, iref=sh.IREF):
     return f"""
 Vdd vdd 0 {{vdd}}
-Iref vdd iref 100n
+Iref vdd iref {iref}
 {sh.trim_sources(code, ("t0", "t1", "t2"))}Vck clk 0 dc 0
 Vcm vcm 0 {{vdd/2}}
 Rip vcm inp 1k
@@ -80,21 +86,6 @@ def control(vdd):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def mismatch_header(header, seed):
-    """The corner's header with device mismatch switched on and a fixed seed."""
-    lines = []
-    for line in header.splitlines():
-        if line.startswith(".param MC_MM_SWITCH="):
-            line = ".param MC_MM_SWITCH=1"
-        elif line.startswith(".option seed="):
-            line = re.sub(r"seed=\d+", f"seed={seed}", line)
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if ".param MC_MM_SWITCH=1" not in text or f".option seed={seed}" not in text:
-        raise RuntimeError("the header has no mismatch switch or seed line to set")
-    return text
-
-
 def loop_margins(work, name):
     freq, (dd, dr, cd, cr) = loopgain.read_ac(work / f"{name}_v.txt", 4)
     _, (di, ci) = loopgain.read_ac(work / f"{name}_i.txt", 2)
@@ -102,56 +93,92 @@ def loop_margins(work, name):
             loopgain.phase_margin(freq, loopgain.middlebrook(cd, cr, ci)))
 
 
-def mismatch_at_code7(header, cells, run, vdd):
-    """Fixed-seed mismatch at code 7: PPFB loop gain, loop margins and the full-scale step."""
+def loops_deck(header, cells, code, vdd, iref, title):
+    return f"* {title}, code {code}\n{header}{cells}{circuit(code, iref)}{control(vdd)}"
+
+
+def print_margins(work, code, log, suffix, label):
+    """Each case's loop margins at one code: a text line, then one figure of each per case."""
+    printed = dict(kit.figures(log))
+    for name, _, _ in CASES:
+        (pm_diff, f_diff), (pm_cm, f_cm) = loop_margins(work, name)
+        print(f"{label}code {code} {name}: differential {pm_diff:.1f} deg at {f_diff / 1e3:.1f} kHz, "
+              f"CMFB {pm_cm:.1f} deg at {f_cm / 1e3:.1f} kHz; output {printed[name + '_out_diff_v']:+.3f} V, "
+              f"common mode {printed[name + '_out_cm_mv']:+.1f} mV from vcm")
+        if not suffix:
+            print(f"out_cm_err_mv = {printed[name + '_out_cm_mv']:.4g}")
+        print(f"pm_diff{suffix}_deg = {pm_diff:.4g}")
+        print(f"pm_cmfb{suffix}_deg = {pm_cm:.4g}")
+        if not suffix:
+            print(f"crossover_diff_khz = {f_diff / 1e3:.4g}")
+
+
+def nominal(env):
+    """Every code at the corner; at ff_hot, every code of the strongest case too."""
+    cells = env.leaves
+    cases = [(False, env.header, env.vdd, sh.IREF, env.run)]
+    if env.corner == strongest.CORNER:
+        cases.append((True, strongest.header(env.header), strongest.VDD, strongest.IREF,
+                      env.run / "strongest"))
+    runs = [(case, code) for case in cases for code in range(8)]
+
+    def code_run(item):
+        (strong, header, vdd, iref, folder), code = item
+        title = "loops, strongest case" if strong else "loops"
+        return kit.run_deck(loops_deck(header, cells, code, vdd, iref, title), folder / f"code{code}")
+
+    logs = sh.parallel(code_run, runs)
+    for ((strong, _, _, _, folder), code), log in zip(runs, logs):
+        if strong and code == 0:
+            print(f"strongest case: {STRONG_TEXT}")
+        print_margins(folder / f"code{code}", code, log, "_strong" if strong else "",
+                      "strongest case, " if strong else "")
+
+
+def sample(env):
+    """One mismatch sample of the strongest case at code 7: PPFB loop gain, the differential
+    loop's least margin and the full-scale step's overshoot."""
+    if env.corner != strongest.CORNER:
+        raise SystemExit(f"loops: mismatch samples run the strongest case from {strongest.CORNER}'s "
+                         f"models only, not at {env.corner}")
     sys.path.insert(0, str(sh.ROOT / "benches" / "blocks"))
     import ota_loops  # noqa: E402
 
+    seed = re.search(r"^\.option seed=(\d+)", env.header, re.M)
+    if not seed:
+        raise RuntimeError("the mismatch sample's header has no .option seed line")
+    strong = strongest.header(env.header)
+    cells, run = env.leaves, env.run
     levels = [0.0] * sh.WARMUP + [sh.FS, -sh.FS]
 
-    def seed_run(seed):
-        seeded = mismatch_header(header, seed)
-        work = run / f"mismatch{seed}"
-        kit.run_deck(ota_loops.deck(seeded, cells, 7), work / "ota")
-        loop = ota_loops.analyse(work / "ota")["ppfb_loop_gain"]
-        kit.run_deck(f"* loops, code 7, seed {seed}\n{seeded}{cells}{circuit(7)}{control(vdd)}", work)
-        worst = min(loop_margins(work, name)[0][0] for name, _, _ in CASES)
-        sh_cells = sh.with_cells(cells, sh.SH_CELLS)
-        record = sh.simulate(seeded, sh_cells, levels, 7, False, work / "step", tmax=sh.TMAX_HELD)
-        return loop, worst, max(sh.step_overshoot(record, s) for s in record.judged(levels))
+    def block():
+        kit.run_deck(ota_loops.deck(strong, cells, 7, strongest.IREF), run / "ota")
+        return ota_loops.analyse(run / "ota")["ppfb_loop_gain"]
 
-    for seed, (loop, worst, overshoot) in zip(MISMATCH_SEEDS, sh.parallel(seed_run, MISMATCH_SEEDS)):
-        print(f"mismatch seed {seed}, code 7, {MISMATCH_CORNER}: L {loop:.3f}, "
-              f"differential margin {worst:.1f} deg, step overshoot {overshoot:.2f} %")
-        print(f"ppfb_loop_gain_mc = {loop:.4g}")
-        print(f"pm_diff_mc_deg = {worst:.4g}")
-        print(f"step_overshoot_mc_pct = {overshoot:.4g}")
+    def loop():
+        kit.run_deck(loops_deck(strong, cells, 7, strongest.VDD, strongest.IREF, "loops, strongest case"),
+                     run / "loops")
+        return min(loop_margins(run / "loops", name)[0][0] for name, _, _ in CASES)
+
+    def step():
+        record = sh.simulate(strong, sh.with_cells(cells, sh.SH_CELLS), levels, 7, False, run / "step",
+                             tmax=sh.TMAX_HELD, iref=strongest.IREF, vdd=strongest.VDD)
+        return max(sh.step_overshoot(record, s) for s in record.judged(levels))
+
+    gain, worst, overshoot = sh.parallel(lambda job: job(), (block, loop, step))
+    print(f"mismatch seed {seed.group(1)}, code 7, strongest case ({STRONG_TEXT}): "
+          f"L {gain:.3f}, differential margin {worst:.1f} deg, step overshoot {overshoot:.2f} %")
+    print(f"ppfb_loop_gain_mc = {gain:.4g}")
+    print(f"pm_diff_mc_deg = {worst:.4g}")
+    print(f"step_overshoot_mc_pct = {overshoot:.4g}")
 
 
 def main():
     env = sh.environment()
-    header, run, vdd = env.header, env.run, env.vdd
-    cells = env.leaves
-
-    def code_run(code):
-        deck = f"* loops, code {code}\n{header}{cells}{circuit(code)}{control(vdd)}"
-        return kit.run_deck(deck, run / f"code{code}")
-
-    for code, log in enumerate(sh.parallel(code_run, range(8))):
-        work = run / f"code{code}"
-        printed = dict(kit.figures(log))
-        for name, _, _ in CASES:
-            (pm_diff, f_diff), (pm_cm, f_cm) = loop_margins(work, name)
-            print(f"code {code} {name}: differential {pm_diff:.1f} deg at {f_diff / 1e3:.1f} kHz, "
-                  f"CMFB {pm_cm:.1f} deg at {f_cm / 1e3:.1f} kHz; output {printed[name + '_out_diff_v']:+.3f} V, "
-                  f"common mode {printed[name + '_out_cm_mv']:+.1f} mV from vcm")
-            print(f"out_cm_err_mv = {printed[name + '_out_cm_mv']:.4g}")
-            print(f"pm_diff_deg = {pm_diff:.4g}")
-            print(f"pm_cmfb_deg = {pm_cm:.4g}")
-            print(f"crossover_diff_khz = {f_diff / 1e3:.4g}")
-
-    if env.corner == MISMATCH_CORNER:
-        mismatch_at_code7(header, cells, run, vdd)
+    if strongest.mismatched(env.header):
+        sample(env)
+    else:
+        nominal(env)
 
 
 if __name__ == "__main__":

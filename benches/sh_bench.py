@@ -20,6 +20,7 @@ WARMUP = 4
 SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
 SH_CELLS = ("spicla_sh",)  # the top's wiring, over the leaves that signoff gives
 TRIM_VDD, TRIM_TEMP = 1.8, 27
+IREF = "100n"  # nominal reference current into the iref pin (specified 70 to 130 nA)
 # transient step bounds: 50 ns where a settling waveform is fitted (the model's block runs);
 # 100 ns where one is read (settling time, trajectories), within 0.05 us; 500 ns where only held
 # values and the step's peak are read, within 1 uV and 0.01% of the 50 ns run in 40% less CPU
@@ -72,13 +73,13 @@ def stimulus(levels):
     return "\n".join(f"+ {t:g}u {v:g}" for t, v in points)
 
 
-def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX):
+def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX, iref=IREF):
     conditions = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if trim_conditions else ""
     stop = PERIOD_US * len(levels) + 1
     return f"""* {title}, code {code}
 {header}{conditions}{cells}
 Vdd vdd 0 {{vdd}}
-Iref vdd iref 100n
+Iref vdd iref {iref}
 {trim_sources(code)}Vck ck 0 pulse(0 {{vdd}} 0 10n 10n 24.99u 50u)
 Rck ck clk 1k
 Vd vd 0 pwl(
@@ -131,9 +132,15 @@ class Record:
         return shrecord.hold_record(self.t, self.vout, sample)
 
 
-def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench", tmax=TMAX):
-    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title, tmax), work)
-    vdd = TRIM_VDD if trim_conditions else float(os.environ["SIGNOFF_VDD"])
+def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench", tmax=TMAX,
+             iref=IREF, vdd=None):
+    """The S/H transient; vdd is the supply that the header sets (default: the corner's), by which
+    the clock phases are read."""
+    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title, tmax, iref), work)
+    if trim_conditions:
+        vdd = TRIM_VDD
+    elif vdd is None:
+        vdd = float(os.environ["SIGNOFF_VDD"])
     return Record(work, vdd)
 
 

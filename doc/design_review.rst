@@ -101,7 +101,7 @@ its netlist. The runs are:
      - Mismatch was run only at code 0; a trimmed part with 15% more IB1 could lose its margin when cold.
      - high in the plan
      - Nominal L is 0.21 at code 7 (not 0.8) and the degeneration removes the overshoot; the case was run as suggested.
-     - loops bench at ss_cold: six fixed mismatch seeds at code 7, with own rows ppfb_loop_gain_mismatch (L <= 0.8), pm_differential_mismatch (>= 60 deg) and step_overshoot_mismatch (<= 5%).
+     - loops bench in the strongest case (ff, high res and cap, 130 nA, 1.98 V, 0 C, from ff_hot's models; ss_cold until 2026-12-25): six fixed mismatch seeds at code 7, with own rows ppfb_loop_gain_mismatch (L <= 0.8 at mean + 3 sigma), pm_differential_mismatch (>= 60 deg) and step_overshoot_mismatch (<= 5%).
      - Sign-off run (loops at ss_cold): L 0.19 to 0.23, least margin 79.1 deg, overshoot at most 0.08%.
    * - C2
      - A full-scale reversal drives the OTA inputs about twice as far as the window allows for.
@@ -253,7 +253,7 @@ Mismatch rows
 -------------
 
 Each own mismatch row runs signoff's fixed seeds (sample k runs with ``.option seed=k``), and every
-sample must hold. Figures are from the sign-off run (every leaf extracted); the schematic run's
+sample must hold, except ppfb_loop_gain_mismatch, which judges mean + 3 sigma. Figures are from the sign-off run (every leaf extracted); the schematic run's
 worst sample (OTA schematic, other blocks with estimated wire loads) is in brackets.
 
 .. list-table::
@@ -291,9 +291,9 @@ worst sample (OTA schematic, other blocks with estimated wire loads) is in brack
      - Start-up detector (XSU1, XSU2 against XSUP, inverter, pull-ups): lowest output common mode in operation (vdd/2 - 30 mV) less the level at which both outputs together release the pull-ups, the detector's worst point in operation.
      - The start-up transient itself (the locked startup row, every corner); the release level at sf hot, where start-up is hardest (the startup row passes there at 1.62 and 1.98 V, run once).
    * - ``ppfb_loop_gain_mismatch``, ``pm_differential_mismatch``, ``step_overshoot_mismatch``
-     - L <= 0.8: 0.23 (0.22); margin >= 60 deg: 79.1 deg (82.0); overshoot <= 5%: 0.08% (0.03)
-     - 6, ss_cold
-     - The PPFB loop, the differential loop and the step at code 7, where the positive feedback is strongest.
+     - L <= 0.8 at mean + 3 sigma: 0.379 (largest seed 0.358); margin >= 60 deg: 69.2 deg; overshoot <= 5%: 1.98% (loops at ff_hot, `signoff sim`, 2026-12-25 04:47 UTC; at ss_cold before: 0.23, 79.1 deg, 0.08%)
+     - 6, ff_hot (the strongest case built from its models: ff, high res and cap, 130 nA, 1.98 V, 0 C)
+     - The PPFB loop, the differential loop and the step at code 7, where the positive feedback is strongest (make strongest, design notes).
      - Other codes and corners under mismatch; the FVF loops under mismatch.
 
 Loop figures and their netlists

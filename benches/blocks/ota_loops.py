@@ -11,7 +11,7 @@ import sh_bench as sh  # noqa: E402
 from spicla import kit, loopgain, netlist  # noqa: E402
 
 LOAD = "5.5p"  # 5 pF bench load plus the CMFB sense capacitor
-IREF = "100n"  # reference current into the bias block (the macro's iref pin)
+IREF = "100n"  # nominal reference current into the bias block (the macro's iref pin)
 
 
 # The OTA's devices are found by their nets, so the same edits hold on the schematic and on the
@@ -52,10 +52,11 @@ Ccm{name} cm{name} 0 1p
 """
 
 
-def deck(header, cells, code):
+def deck(header, cells, code, iref=IREF):
+    """The three OTA copies at one code, the bias block fed with iref."""
     text = header + cells + variants(cells) + f"""
 Vdd vdd 0 {{vdd}}
-Iref vdd iref {IREF}
+Iref vdd iref {iref}
 Xb vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {{vdd/2}}
 {sh.trim_sources(code, ("t0", "t1", "t2"))}"""
@@ -107,13 +108,13 @@ def analyse(work):
     }
 
 
-def main():
+def main(iref=IREF):
     env = sh.environment()
     # the bias block is a fixture here: the command's netlist carries the OTA alone
     cells = env.leaves
     for code in range(8):
         work = env.run / f"code{code}"
-        log = kit.run_deck(deck(env.header, cells, code), work)
+        log = kit.run_deck(deck(env.header, cells, code, iref), work)
         print(f"code = {code}")
         for name, value in kit.figures(log):
             if name in ("out_cm_err_mv", "m7_current_na"):

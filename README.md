@@ -122,6 +122,9 @@ the built ones), `make plots` remakes the pictures in doc/, `make sizing`
 regenerates the gm/ID tables and prints the sizing sheets, `make blocks` runs the block benches
 (OTA window on the schematic, OTA loops, switch Ron, clock timing) at every corner, `make
 crossings` runs them with the function bench where the ranges cross and the corners do not reach,
+`make strongest` sweeps the PPFB loop gain and the S/H margins at code 7 over supply and
+temperature with ff devices, high res and cap and 130 nA into iref, the case that the loops bench
+runs its mismatch rows in (spicla/strongest.py),
 `make schematic` runs the S/H rows on the leaves' schematics for comparison, `make model` and `make
 noise` run the model bench and the noise estimate at one corner (CORNER=tt by default), and `make
 datasheet` regenerates the datasheet's results table and plots from the last sign-off run.

@@ -236,6 +236,40 @@ started 2026-12-25 03:16 UTC.
   together on separate OTA instances, and under mismatch each instance draws its own devices. One
   OTA now takes all three sweeps; its second output follows a controlled source that either holds
   it at 0 V or ties it to the first.
+- **Mismatch rows of the positive feedback away from its strongest case.** The loops bench ran
+  its six fixed seeds at code 7 at ss_cold, taken as the corner of strongest PPFB (cold devices,
+  high-resistance poly). But L = gm5 (R || r_eq) at code 7 was 0.20 to 0.21 at all four corners
+  with R = 250k, and 0.252 at ff with high res and 0.262 with a 130 nA reference (crossings,
+  design review P6-3): fast devices, high res and the largest reference current raise it, and
+  no corner combines them. res_high_po's tc1 of about +0.5e-3/K lowers R when cold. The loops
+  bench now builds that case from the ff_hot run: spicla/strongest.py swaps the header's low res
+  and cap model files for the high ones (and refuses a header where any of the four is missing),
+  sets the supply and temperature, and the bench feeds 130 nA, the iref pin's maximum. The sweep
+  `make strongest` (benches/strongest.py, `signoff sim signoff/spicla.toml strongest --corner
+  ff_hot`, every leaf extracted, 2026-12-25 04:38 UTC, 43 s) gives at code 7:
+
+  | vdd (V) | temp (C) | L | differential PM (deg) | CMFB PM (deg) |
+  |---|---|---|---|---|
+  | 1.62 | 0 | 0.304 | 74.2 | 89.6 |
+  | 1.62 | 27 | 0.299 | 74.5 | 89.6 |
+  | 1.62 | 70 | 0.290 | 74.9 | 89.6 |
+  | 1.80 | 0 | 0.317 | 73.0 | 89.6 |
+  | 1.80 | 27 | 0.311 | 73.4 | 89.6 |
+  | 1.80 | 70 | 0.301 | 73.9 | 89.5 |
+  | 1.98 | 0 | 0.329 | 71.8 | 89.6 |
+  | 1.98 | 27 | 0.322 | 72.3 | 89.5 |
+  | 1.98 | 70 | 0.311 | 72.9 | 89.5 |
+
+  L is largest, and the differential margin least, at 1.98 V and 0 C: the weak-inversion gm5
+  rises as T falls by more than R falls. That point is the strongest case. There (`signoff sim
+  signoff/spicla.toml loops --corner ff_hot`, 2026-12-25 04:47 UTC, 2 min 26 s) the differential
+  margin is 71.8 to 82.3 deg over the eight codes (ff_hot itself: 81.5 to 84.9), crossing at up
+  to 267 kHz against 150 kHz at ff_hot. Over signoff's six seeds at code 7, L is 0.317 to 0.358,
+  mean + 3 sigma 0.379 (limit 0.8; the rows at ss_cold gave 0.21 to 0.24), the least margin
+  69.2 to 72.8 deg and the step overshoot 0.35 to 1.98% (ss_cold: at most 0.08%). The three
+  mismatch rows now run there from signoff's samples at ff_hot, L at mean + 3 sigma as the plan
+  asks, and two own rows hold the revision's 65 deg at every code: pm_differential_strongest and
+  pm_differential_revision (every corner).
 
 ## Sampler and CMFB
 
