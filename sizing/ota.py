@@ -18,11 +18,11 @@ TEMP_K = {"tt": 300.15, "ss_cold": 273.15, "ss_hot": 343.15, "ff_hot": 343.15}
 # benches check the final sizes on the real netlist.
 
 # DESIGN CHOICES
-IB1 = 100e-9  # FVF and input pair quiescent current
-IB2 = 100e-9  # level shifter, near IB1 for the FVF loop's second pole
-R_LCMFB = 250e3  # R1 = R2: X and Y time constant with the drawn wiring (design notes)
-R_DEG = 200e3  # input source degeneration
-C_LOAD = 5.5e-12  # 5 pF bench load plus the CMFB sense capacitor
+IB1 = 50e-9  # FVF and input pair quiescent current
+IB2 = 50e-9  # level shifter, near IB1 for the FVF loop's second pole
+R_LCMFB = 780e3  # R1 = R2: the strongest case (ff, high res, 130 nA, 1.98 V, 0 C) keeps 65 deg and 5% overshoot under mismatch
+R_DEG = 400e3  # input source degeneration: no hold-step overshoot at code 7 with R1 = 780k
+C_LOAD = 7.95e-12  # 5 pF bench load, the CMFB sense capacitor and the OTA's own 2.45 pF (XCL1, XCL2)
 BETA = 0.85  # CH / (CH + C_in + C_wire) in hold
 SWING = 0.3  # input window needed each side of vcm: 0.25 V plus 50 mV
 VDSAT_WEAK = 0.1  # about 4 kT/q
@@ -31,44 +31,48 @@ PHI2 = 0.8  # 2 phi_F, V
 
 # DEVICES: cell, instance, model, W, L (resistors: l), nf, reason (on the first of a group)
 DEVICES = [
-    ("spicla_ota", "XMA1", "nfet_01v8_lvt", 20, 0.5, 2,
+    ("spicla_ota", "XMA1", "nfet_01v8_lvt", 10, 0.5, 2,
      "weak inversion at 5 nA/um; lowest VGS for the lower window edge"),
-    ("spicla_ota", "XMA2", "nfet_01v8_lvt", 20, 0.5, 2, ""),
-    ("spicla_ota", "XMB1", "nfet_01v8_lvt", 20, 0.5, 2, ""),
-    ("spicla_ota", "XMB2", "nfet_01v8_lvt", 20, 0.5, 2, ""),
-    ("spicla_ota", "XRD1", "res_high_po_0p35", 0.35, 208, 1, "200k degeneration: peak class AB current of a few uA"),
-    ("spicla_ota", "XRD2", "res_high_po_0p35", 0.35, 208, 1, ""),
-    ("spicla_ota", "XRD3", "res_high_po_0p35", 0.35, 208, 1, ""),
-    ("spicla_ota", "XRD4", "res_high_po_0p35", 0.35, 208, 1, ""),
-    ("spicla_ota", "XMC1", "nfet_01v8", 2, 2, 2, "2 IB1; VGS1C + VGS1D set the upper edge and node C"),
-    ("spicla_ota", "XMC2", "nfet_01v8", 2, 2, 2, ""),
-    ("spicla_ota", "XMD1", "nfet_01v8", 1, 4, 1, "level shifter at IB2"),
-    ("spicla_ota", "XMD2", "nfet_01v8", 1, 4, 1, ""),
-    ("spicla_ota", "XIB1A", "pfet_01v8", 2, 4, 2, "IB1 mirror of bias XMP1, same fingers"),
-    ("spicla_ota", "XIB1B", "pfet_01v8", 2, 4, 2, ""),
-    ("spicla_ota", "XIB2A", "nfet_01v8", 1, 8, 1, "IB2 mirror of bias XMN1"),
-    ("spicla_ota", "XIB2B", "nfet_01v8", 1, 8, 1, ""),
-    ("spicla_ota", "XCC1", "cap_mim_m3_1", 7, 7, 1, "100 fF: FVF loop crossover near 2 MHz, 60 deg"),
+    ("spicla_ota", "XMA2", "nfet_01v8_lvt", 10, 0.5, 2, ""),
+    ("spicla_ota", "XMB1", "nfet_01v8_lvt", 10, 0.5, 2, ""),
+    ("spicla_ota", "XMB2", "nfet_01v8_lvt", 10, 0.5, 2, ""),
+    ("spicla_ota", "XRD1", "res_high_po_0p35", 0.35, 416, 1,
+     "400k degeneration: peak class AB current of about a uA"),
+    ("spicla_ota", "XRD2", "res_high_po_0p35", 0.35, 416, 1, ""),
+    ("spicla_ota", "XRD3", "res_high_po_0p35", 0.35, 416, 1, ""),
+    ("spicla_ota", "XRD4", "res_high_po_0p35", 0.35, 416, 1, ""),
+    ("spicla_ota", "XMC1", "nfet_01v8", 1, 4, 2, "2 IB1; long for M6's noise; VGS1C + VGS1D set the upper edge"),
+    ("spicla_ota", "XMC2", "nfet_01v8", 1, 4, 2, ""),
+    ("spicla_ota", "XMD1", "nfet_01v8", 0.5, 4, 1, "level shifter at IB2"),
+    ("spicla_ota", "XMD2", "nfet_01v8", 0.5, 4, 1, ""),
+    ("spicla_ota", "XIB1A", "pfet_01v8", 1, 8, 2, "IB1 mirror of bias XMP1; long: low gm, low noise"),
+    ("spicla_ota", "XIB1B", "pfet_01v8", 1, 8, 2, ""),
+    ("spicla_ota", "XIB2A", "nfet_01v8", 1, 8, 2, "IB2: 2 of the 4 fingers of bias XMN1"),
+    ("spicla_ota", "XIB2B", "nfet_01v8", 1, 8, 2, ""),
+    ("spicla_ota", "XCC1", "cap_mim_m3_1", 7, 7, 1, "100 fF: FVF loop crossover near 1 MHz, 60 deg"),
     ("spicla_ota", "XCC2", "cap_mim_m3_1", 7, 7, 1, ""),
-    ("spicla_ota", "XM31", "pfet_01v8_lvt", 5, 2, 10, "10 units of 0.5/2; lvt keeps X above node A"),
-    ("spicla_ota", "XM32", "pfet_01v8_lvt", 5, 2, 10, ""),
-    ("spicla_ota", "XR1", "res_high_po_0p35", 0.35, 260.4, 1,
-     "250k: no step overshoot with the drawn X/Y wiring; L about 0.2 at code 7"),
-    ("spicla_ota", "XR2", "res_high_po_0p35", 0.35, 260.4, 1, ""),
-    ("spicla_ota", "XM5A1", "pfet_01v8_lvt", 0.5, 2, 1, "1, 2, 4 units: alpha = 0.1 code"),
-    ("spicla_ota", "XM5A2", "pfet_01v8_lvt", 0.5, 2, 1, ""),
-    ("spicla_ota", "XM5B1", "pfet_01v8_lvt", 1, 2, 2, ""),
-    ("spicla_ota", "XM5B2", "pfet_01v8_lvt", 1, 2, 2, ""),
-    ("spicla_ota", "XM5C1", "pfet_01v8_lvt", 2, 2, 4, ""),
-    ("spicla_ota", "XM5C2", "pfet_01v8_lvt", 2, 2, 4, ""),
-    ("spicla_ota", "XM41", "pfet_01v8_lvt", 10, 2, 20, "20 units + 2, 4, 8: I4 = 2 IB1 at every code"),
-    ("spicla_ota", "XM42", "pfet_01v8_lvt", 10, 2, 20, ""),
-    ("spicla_ota", "XM4A1", "pfet_01v8_lvt", 1, 2, 2, ""),
-    ("spicla_ota", "XM4A2", "pfet_01v8_lvt", 1, 2, 2, ""),
-    ("spicla_ota", "XM4B1", "pfet_01v8_lvt", 2, 2, 4, ""),
-    ("spicla_ota", "XM4B2", "pfet_01v8_lvt", 2, 2, 4, ""),
-    ("spicla_ota", "XM4C1", "pfet_01v8_lvt", 4, 2, 8, ""),
-    ("spicla_ota", "XM4C2", "pfet_01v8_lvt", 4, 2, 8, ""),
+    ("spicla_ota", "XCL1", "cap_mim_m3_1", 35, 35, 1,
+     "2.45 pF per output: noise bandwidth; the hold step still settles in 12 us at ss_hot"),
+    ("spicla_ota", "XCL2", "cap_mim_m3_1", 35, 35, 1, ""),
+    ("spicla_ota", "XM31", "pfet_01v8_lvt", 2.5, 2, 5, "5 units of 0.5/2; lvt keeps X above node A"),
+    ("spicla_ota", "XM32", "pfet_01v8_lvt", 2.5, 2, 5, ""),
+    ("spicla_ota", "XR1", "res_high_po_0p35", 0.35, 813, 1,
+     "780k: strongest case (ff, high res, 130 nA, 1.98 V, 0 C) keeps 65 deg; L about 0.27 at code 7, tt"),
+    ("spicla_ota", "XR2", "res_high_po_0p35", 0.35, 813, 1, ""),
+    ("spicla_ota", "XM5A1", "pfet_01v8_lvt", 0.5, 4, 1, "1, 2, 4 half units of 0.5/4: alpha = 0.1 code"),
+    ("spicla_ota", "XM5A2", "pfet_01v8_lvt", 0.5, 4, 1, ""),
+    ("spicla_ota", "XM5B1", "pfet_01v8_lvt", 1, 4, 2, ""),
+    ("spicla_ota", "XM5B2", "pfet_01v8_lvt", 1, 4, 2, ""),
+    ("spicla_ota", "XM5C1", "pfet_01v8_lvt", 2, 4, 4, ""),
+    ("spicla_ota", "XM5C2", "pfet_01v8_lvt", 2, 4, 4, ""),
+    ("spicla_ota", "XM41", "pfet_01v8_lvt", 5, 2, 10, "10 units + 1, 2, 4: I4 = 2 IB1 at every code"),
+    ("spicla_ota", "XM42", "pfet_01v8_lvt", 5, 2, 10, ""),
+    ("spicla_ota", "XM4A1", "pfet_01v8_lvt", 0.5, 2, 1, ""),
+    ("spicla_ota", "XM4A2", "pfet_01v8_lvt", 0.5, 2, 1, ""),
+    ("spicla_ota", "XM4B1", "pfet_01v8_lvt", 1, 2, 2, ""),
+    ("spicla_ota", "XM4B2", "pfet_01v8_lvt", 1, 2, 2, ""),
+    ("spicla_ota", "XM4C1", "pfet_01v8_lvt", 2, 2, 4, ""),
+    ("spicla_ota", "XM4C2", "pfet_01v8_lvt", 2, 2, 4, ""),
     ("spicla_ota", "XS5A1", "pfet_01v8", 1, 0.15, 1, "trim source switch: under 1 mV drop"),
     ("spicla_ota", "XS5A2", "pfet_01v8", 1, 0.15, 1, ""),
     ("spicla_ota", "XS5B1", "pfet_01v8", 1, 0.15, 1, ""),
@@ -81,19 +85,19 @@ DEVICES = [
     ("spicla_ota", "XS4B2", "pfet_01v8", 1, 0.15, 1, ""),
     ("spicla_ota", "XS4C1", "pfet_01v8", 1, 0.15, 1, ""),
     ("spicla_ota", "XS4C2", "pfet_01v8", 1, 0.15, 1, ""),
-    ("spicla_ota", "XMCP1", "pfet_01v8_lvt", 8, 0.5, 2, "weak-inversion cascode"),
-    ("spicla_ota", "XMCP2", "pfet_01v8_lvt", 8, 0.5, 2, ""),
-    ("spicla_ota", "XM61", "nfet_01v8", 1, 2, 1, "half of M1C: IB1"),
-    ("spicla_ota", "XM62", "nfet_01v8", 1, 2, 1, ""),
-    ("spicla_ota", "XM71", "nfet_01v8", 2, 4, 2, "I4 - I6 = IB1; bias XMN3 is half of it"),
-    ("spicla_ota", "XM72", "nfet_01v8", 2, 4, 2, ""),
-    ("spicla_ota", "XMCN1", "nfet_01v8_lvt", 12, 0.5, 4, "weak-inversion cascode"),
-    ("spicla_ota", "XMCN2", "nfet_01v8_lvt", 12, 0.5, 4, ""),
-    ("spicla_ota", "XMBP", "pfet_01v8", 1, 4, 1, "cascode bias at 50 nA: half of XIB1A"),
-    ("spicla_ota", "XMBN", "nfet_01v8", 0.5, 8, 1, "cascode bias at 50 nA: half of XIB2A"),
-    ("spicla_ota", "XMDN", "nfet_01v8_lvt", 0.42, 16, 1, "VGS above the cascode's by about 0.25 V"),
-    ("spicla_ota", "XMDP", "pfet_01v8_lvt", 0.42, 8, 1, "VSG above the cascode's by about 0.25 V"),
-    ("spicla_ota", "XSUP", "pfet_01v8", 0.42, 8, 1, "start-up detector load, about 10 nA"),
+    ("spicla_ota", "XMCP1", "pfet_01v8_lvt", 4, 0.5, 2, "weak-inversion cascode"),
+    ("spicla_ota", "XMCP2", "pfet_01v8_lvt", 4, 0.5, 2, ""),
+    ("spicla_ota", "XM61", "nfet_01v8", 0.5, 4, 1, "half of M1C: IB1; long: low gm, low noise"),
+    ("spicla_ota", "XM62", "nfet_01v8", 0.5, 4, 1, ""),
+    ("spicla_ota", "XM71", "nfet_01v8", 1, 8, 2, "I4 - I6 = IB1; long: low noise; bias XMN3 is half of it"),
+    ("spicla_ota", "XM72", "nfet_01v8", 1, 8, 2, ""),
+    ("spicla_ota", "XMCN1", "nfet_01v8_lvt", 6, 0.5, 2, "weak-inversion cascode"),
+    ("spicla_ota", "XMCN2", "nfet_01v8_lvt", 6, 0.5, 2, ""),
+    ("spicla_ota", "XMBP", "pfet_01v8", 0.5, 8, 1, "cascode bias at 25 nA: one finger of XIB1A"),
+    ("spicla_ota", "XMBN", "nfet_01v8", 0.5, 8, 1, "cascode bias at 25 nA: one finger of XIB2A"),
+    ("spicla_ota", "XMDN", "nfet_01v8_lvt", 0.42, 20, 1, "VGS above the cascode's by about 0.25 V"),
+    ("spicla_ota", "XMDP", "pfet_01v8_lvt", 0.42, 16, 1, "VSG above the cascode's by about 0.25 V"),
+    ("spicla_ota", "XSUP", "pfet_01v8", 0.42, 16, 1, "start-up detector load, about 5 nA"),
     ("spicla_ota", "XSU1", "nfet_01v8", 0.42, 2, 1, "10 nA near 0.55 V"),
     ("spicla_ota", "XSU2", "nfet_01v8", 0.42, 2, 1, ""),
     ("spicla_ota", "XSUIP", "pfet_01v8", 0.42, 0.15, 1, "start-up inverter"),
@@ -106,11 +110,11 @@ DEVICES = [
     ("spicla_ota", "XTI1N", "nfet_01v8", 0.42, 0.15, 1, ""),
     ("spicla_ota", "XTI2P", "pfet_01v8", 0.42, 0.15, 1, ""),
     ("spicla_ota", "XTI2N", "nfet_01v8", 0.42, 0.15, 1, ""),
-    ("spicla_bias", "XMN1", "nfet_01v8", 1, 8, 1, "reference diode and its copy"),
-    ("spicla_bias", "XMN2", "nfet_01v8", 1, 8, 1, ""),
-    ("spicla_bias", "XMP1", "pfet_01v8", 2, 4, 2, "PMOS diode at 100 nA"),
-    ("spicla_bias", "XMP2", "pfet_01v8", 1, 4, 1, "CMFB replica at 50 nA"),
-    ("spicla_bias", "XMN3", "nfet_01v8", 1, 4, 1, ""),
+    ("spicla_bias", "XMN1", "nfet_01v8", 2, 8, 4, "reference diode at 100 nA, four fingers of 0.5/8"),
+    ("spicla_bias", "XMN2", "nfet_01v8", 0.5, 8, 1, "one finger of XMN1: 25 nA"),
+    ("spicla_bias", "XMP1", "pfet_01v8", 0.5, 8, 1, "PMOS diode at 25 nA, one finger of the OTA's IB1 sources"),
+    ("spicla_bias", "XMP2", "pfet_01v8", 0.5, 8, 1, "CMFB replica at 25 nA, as XMP1"),
+    ("spicla_bias", "XMN3", "nfet_01v8", 0.5, 8, 1, ""),
     ("spicla_bias", "XRF", "res_high_po_0p35", 0.35, 100, 1, "100k with CF: filters the reference pin's noise"),
     ("spicla_bias", "XCF", "cap_mim_m3_1", 10, 10, 1, "200 fF"),
 ]
@@ -187,7 +191,7 @@ def main():
         low, high, headroom = window(corner)
         print(f"  {corner:8s} low {low:+.3f}  high {high:+.3f}  vdd - C {headroom:.3f}")
 
-    print("\nLOOP GAIN L = gm5 R AND GAIN-BANDWIDTH (5.5 pF)")
+    print(f"\nLOOP GAIN L = gm5 R AND GAIN-BANDWIDTH ({C_LOAD * 1e12:g} pF)")
     for corner in CORNERS:
         for code in (0, 7):
             s = small_signal(corner, code)
@@ -195,9 +199,9 @@ def main():
                   f"GBW {s['gbw'] / 1e3:.0f} kHz  tau {s['tau'] * 1e6:.2f} us")
 
     print("\nCURRENT BUDGET (tt, quiescent)")
-    ota = 2 * (IB1 + IB1 + IB2 + 2 * IB1) + 2 * 50e-9 + 10e-9  # IB1, M1A, IB2, output; cascode bias; start-up
-    bias = 100e-9 + 100e-9 + 50e-9
-    print(f"  OTA {ota * 1e6:.2f} uA (budget 1.8), bias {bias * 1e6:.2f} uA with iref (budget 0.35)")
+    ota = 2 * (IB1 + IB1 + IB2 + 2 * IB1) + 2 * IB1 / 2 + IB1 / 10  # IB1, M1A, IB2, output; cascode bias; start-up
+    bias = 100e-9 + IB1 / 2 + IB1 / 2  # reference, the vbp diode, the CMFB replica
+    print(f"  OTA {ota * 1e6:.3f} uA (budget 0.56), bias {bias * 1e6:.3f} uA with iref (budget 0.18)")
 
     print("\nDEVICES (W/L in um)")
     for cell, name, model, width, length, fingers, reason in DEVICES:

@@ -105,18 +105,18 @@ def test_every_cell_device_has_the_size_of_its_sizing_script(listed):
 
 def test_altered_width_is_caught(listed):
     text = all_cells()
-    line = "XMA1 x1 inp sa1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2"
+    line = "XMA1 x1 inp sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2"
     assert line in text
-    altered = text.replace(line, line.replace("W=20", "W=21"))
-    assert differences(cell_sizes(altered), listed) == ["spicla_ota XMA1: W 21.0 in the cell, 20.0 in sizing"]
+    altered = text.replace(line, line.replace("W=10", "W=11"))
+    assert differences(cell_sizes(altered), listed) == ["spicla_ota XMA1: W 11.0 in the cell, 10.0 in sizing"]
 
 
 def test_dropped_fingers_are_caught(listed):
     text = all_cells()
-    line = "XM41 p1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=20"
+    line = "XM41 p1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=10"
     assert line in text
-    altered = text.replace(line, line.replace(" nf=20", ""))
-    assert differences(cell_sizes(altered), listed) == ["spicla_ota XM41: nf 1 in the cell, 20 in sizing"]
+    altered = text.replace(line, line.replace(" nf=10", ""))
+    assert differences(cell_sizes(altered), listed) == ["spicla_ota XM41: nf 1 in the cell, 10 in sizing"]
 
 
 def test_altered_resistor_length_is_caught(listed):

@@ -10,9 +10,9 @@ Vmid mid 0 {vdd/2}
 Xb vddb 0 iref vbn vbp vbcm spicla_bias
 
 * COPIES OF THE OTA'S SOURCES, drains at vdd/2
-Xib1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xib1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
 Vib1 d1 mid 0
-Xib2 d2 vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xib2 d2 vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
 Vib2 mid d2 0
 
 .control

@@ -32,16 +32,16 @@ Vdmn_n dmn_n mid pwl(0 0 5u 0 7u 0.25)
 * CASES, ONE CMFB EACH
 * Outputs through 100 kOhm into the 5 pF loads: they recover from each refresh with
 * about the hold loop's time constant. vbcm from a copy of the bias block's replica
-* diode at 50 nA; cmfb loaded by a copy of the OTA's two M7 devices.
+* diode at 25 nA; cmfb loaded by a copy of the OTA's two M7 devices.
 .subckt cmfb_case vdd outp_src outn_src vcm p1 p1b p2 p2b cmfb
 Rsp outp_src outp 100k
 Rsn outn_src outn 100k
 Clp outp 0 5p
 Cln outn 0 5p
-Ibcm vdd vbcm 50n
-Xrep vbcm vbcm 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xm71 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xm72 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Ibcm vdd vbcm 25n
+Xrep vbcm vbcm 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xm71 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xm72 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
 Vn7 n7 0 0.3 $ near the OTA's n1
 Xdut vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b spicla_cmfb
 .ends cmfb_case

@@ -65,6 +65,9 @@ let gain7 = g7[0]
 * CODE 0, then CODE 7
 echo "ota_gain_db = $&gain0"
 echo "ota_gain_db = $&gain7"
+* the nested-feedback load at its strongest: the gain that code 7 adds to code 0
+let rise = gain7 - gain0
+echo "ota_gain_rise_db = $&rise"
 meas ac ota_ugb_hz when m0=1
 meas ac ota_pm_deg find p0 at=ota_ugb_hz
 meas ac ota_ugb_hz when m7=1
