@@ -33,6 +33,8 @@ def passive_plan(devices):
         Resistors([None] + load + [None], ["XR1", "XR2"], snap(body_r)),
         "XCC1",
         "XCC2",
+        "XCL1",
+        "XCL2",
     ]
 
 
