@@ -51,10 +51,9 @@ def rows_of(devices):
     quad = ended(["XMA1", "XMB2", "XMA2", "XMB1", "XMB1", "XMA2", "XMB2", "XMA1"])
     m5 = ["XM5C1", "XM5C2", "XM5B1", "XM5B2", "XM5C2", "XM5C1", "XM5A1",
           "XM5A2", "XM5C1", "XM5C2", "XM5B2", "XM5B1", "XM5C2", "XM5C1"]
-    m4ab = ["XM4B1", "XM4B2", "XM4A1", "XM4A2", "XM4B2", "XM4B1",
-            "XM4B1", "XM4B2", "XM4A2", "XM4A1", "XM4B2", "XM4B1"]
+    m4ab = ["XM4B1", "XM4B2", "XM4A1", "XM4A2", "XM4B2", "XM4B1"]
     return [
-        ("n", [["XIB2A", "XIB2B"], ["XMBN"], ["XMDN"], ["XSU1", "XSU2", "XSUIN"],
+        ("n", [interleave(u("XIB2A"), u("XIB2B")), ["XMBN"], ["XMDN"], ["XSU1", "XSU2", "XSUIN"],
                ["XTI0N", "XTI1N", "XTI2N", "XDT0", "XDT1", "XDT2"]]),
         ("n", [["XMC1", "XMC2", "XMC2", "XMC1"], quad, ["XMD1", "XMD2"], ["XM61", "XM62"],
                interleave(u("XM71"), u("XM72")), interleave(u("XMCN1"), u("XMCN2"))]),

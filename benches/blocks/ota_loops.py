@@ -80,7 +80,8 @@ let lp = (v(xb)-v(xa))/(v(g51)-v(g52))
 let vr = v(fr)
 let vd = v(fd)
 let iv = i(vinj)
-wrdata run1.txt gd lp vr vd iv
+let vx = v(xoa.x1)-v(xoa.x2)
+wrdata run1.txt gd lp vr vd iv vx
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 20 1 1g
@@ -93,7 +94,7 @@ wrdata run2.txt iv
 
 
 def analyse(work):
-    freq, (gd, lp, vr, vd, _) = loopgain.read_ac(work / "run1.txt", 5)
+    freq, (gd, lp, vr, vd, _, vx) = loopgain.read_ac(work / "run1.txt", 6)
     _, (iv2,) = loopgain.read_ac(work / "run2.txt", 1)
     main_pm, ugb = loopgain.phase_margin(freq, gd)
     fvf_pm, fvf_ugb = loopgain.phase_margin(freq, loopgain.middlebrook(vd, vr, iv2))
@@ -105,7 +106,24 @@ def analyse(work):
         "fvf_ugb_mhz": fvf_ugb / 1e6,
         "fvf_pm_deg": fvf_pm,
         "fvf_to_main_ratio": fvf_ugb / ugb,
+        # the X/Y pole: X and Y take the input pair's current, so their swing is flat up to
+        # 1 / (2 pi R_XY C_XY) (the paper's eq. 6 with the drawn C_XY)
+        "xy_pole_khz": corner_frequency(freq, vx) / 1e3,
     }
+
+
+def corner_frequency(freq, response):
+    """First frequency at which |response| falls 3 dB below its value at the lowest frequency."""
+    magnitude = np.abs(response)
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no -3 dB point in the swept band")
+    k = below[0]
+    # interpolate in log frequency between the last point above and the first below
+    f0, f1 = np.log10(freq[k - 1]), np.log10(freq[k])
+    m0, m1 = magnitude[k - 1], magnitude[k]
+    target = magnitude[0] / np.sqrt(2)
+    return float(10 ** (f0 + (f1 - f0) * (m0 - target) / (m0 - m1)))
 
 
 def main(iref=IREF):
