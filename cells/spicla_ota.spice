@@ -72,11 +72,11 @@ XM72 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.1
 XMCN1 outp vcn n1 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ weak-inversion cascode: gain
 XMCN2 outn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
-* CASCODE BIAS (25 nA each)
-XMBP vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 nA: one finger of XIB1A
-XMDN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VGS above the cascode's by about 0.25 V
-XMBN vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 nA: one finger of XIB2A
-XMDP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VSG above the cascode's by about 0.25 V
+* CASCODE BIAS (12.5 nA each)
+XMBP vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12.5 nA: half a finger of XIB1A
+XMDN vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt at 12.5 nA: n1 at 0.15 V keeps M7 saturated
+XMBN vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12.5 nA: half a finger of XIB2A
+XMDP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VSG above the cascode's by about 0.2 V: 0.27 V across M4
 
 * START-UP
 * With both outputs low the inputs follow them below the window in reset, the FVFs

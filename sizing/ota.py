@@ -93,9 +93,9 @@ DEVICES = [
     ("spicla_ota", "XM72", "nfet_01v8", 1, 8, 2, ""),
     ("spicla_ota", "XMCN1", "nfet_01v8_lvt", 6, 0.5, 2, "weak-inversion cascode"),
     ("spicla_ota", "XMCN2", "nfet_01v8_lvt", 6, 0.5, 2, ""),
-    ("spicla_ota", "XMBP", "pfet_01v8", 0.5, 8, 1, "cascode bias at 25 nA: one finger of XIB1A"),
-    ("spicla_ota", "XMBN", "nfet_01v8", 0.5, 8, 1, "cascode bias at 25 nA: one finger of XIB2A"),
-    ("spicla_ota", "XMDN", "nfet_01v8_lvt", 0.42, 20, 1, "VGS above the cascode's by about 0.25 V"),
+    ("spicla_ota", "XMBP", "pfet_01v8", 0.5, 16, 1, "cascode bias at 12.5 nA: half a finger of XIB1A"),
+    ("spicla_ota", "XMBN", "nfet_01v8", 0.5, 16, 1, "cascode bias at 12.5 nA: half a finger of XIB2A"),
+    ("spicla_ota", "XMDN", "nfet_01v8", 0.42, 8, 1, "standard Vt: n1 at 0.15 V, M7 saturated"),
     ("spicla_ota", "XMDP", "pfet_01v8_lvt", 0.42, 16, 1, "VSG above the cascode's by about 0.25 V"),
     ("spicla_ota", "XSUP", "pfet_01v8", 0.42, 16, 1, "start-up detector load, about 5 nA"),
     ("spicla_ota", "XSU1", "nfet_01v8", 0.42, 2, 1, "10 nA near 0.55 V"),
@@ -199,7 +199,7 @@ def main():
                   f"GBW {s['gbw'] / 1e3:.0f} kHz  tau {s['tau'] * 1e6:.2f} us")
 
     print("\nCURRENT BUDGET (tt, quiescent)")
-    ota = 2 * (IB1 + IB1 + IB2 + 2 * IB1) + 2 * IB1 / 2 + IB1 / 10  # IB1, M1A, IB2, output; cascode bias; start-up
+    ota = 2 * (IB1 + IB1 + IB2 + 2 * IB1) + 2 * IB1 / 4 + IB1 / 10  # IB1, M1A, IB2, output; cascode bias; start-up
     bias = 100e-9 + IB1 / 2 + IB1 / 2  # reference, the vbp diode, the CMFB replica
     print(f"  OTA {ota * 1e6:.3f} uA (budget 0.56), bias {bias * 1e6:.3f} uA with iref (budget 0.18)")
 
