@@ -96,14 +96,17 @@ Cln outn 0 5p
 .ic v(xdut.cmfb)=0.55 v(outp)={{vdd/2}} v(outn)={{vdd/2}}
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2) v(xdut.sump) v(xdut.sumn) v(vcm)
+save v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.z)
 tran 10n {stop:g}u 0 {tmax}
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let sump = v(xdut.sump) - v(vcm)
 let sumn = v(xdut.sumn) - v(vcm)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
+let rx = v(xdut.xota.x1) - v(xdut.xota.z)
+let ry = v(xdut.xota.x2) - v(xdut.xota.z)
 set wr_singlescale
-wrdata wave.txt vin vout v(xdut.p1a) v(xdut.p2) sump sumn outcm
+wrdata wave.txt vin vout v(xdut.p1a) v(xdut.p2) sump sumn outcm rx ry
 .endc
 .end
 """
@@ -116,11 +119,18 @@ class Record:
         self.vout = wave.values[:, 1]
         self.summing = wave.values[:, 4:6]  # summing nodes less vcm
         self.out_cm = wave.values[:, 6]  # output common mode less vcm
+        self.lcmfb = wave.values[:, 7:9]  # across R1 (X less Z) and R2 (Y less Z) in the OTA
 
     def summing_excursion(self, after):
         """Largest excursion of either summing node from vcm after time `after`."""
         keep = self.t >= after
         return float(abs(self.summing[keep]).max())
+
+    def lcmfb_swing(self, sample):
+        """Largest voltage across R1 or R2 during the hold of sample: R I_id / 2, the class AB
+        swing of X and Y that M4 answers."""
+        keep = (self.t >= sample.t_hold) & (self.t <= sample.t_end)
+        return float(abs(self.lcmfb[keep]).max())
 
     def judged(self, levels):
         got = self.samples[WARMUP:]

@@ -56,6 +56,8 @@ def main():
           f"{measure.gain_error_pct([s.vin for s in untrimmed], [s.held for s in untrimmed]):.4g}")
     print(f"settle_us = {settle * 1e6:.4g}")
     print(f"step_overshoot_pct = {corner_overshoot:.4g}")
+    # the class AB swing of X and Y on the full-scale steps (R I_id / 2; about 0.2 V planned)
+    print(f"x_swing_v = {max(record.lcmfb_swing(s) for s in steps):.4g}")
     # the OTA input window must cover these (full-scale reversals included)
     print(f"summing_excursion_v = {record.summing_excursion(judged[0].t_sample - sh.PERIOD_US * 1e-6):.4g}")
     print(f"held_error_mv = "

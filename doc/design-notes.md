@@ -369,3 +369,56 @@ estimate (spicla/noise.py) for the noise of a held sample.
   R1, R2 (12%). Not mended: the hold capacitors are the specification's 2 pF, and lower noise
   needs longer M6, M7 and IB1 devices at the same current, so a new OTA layout. The row is a
   stretch row; signoff/pending lists it.
+
+## Half the power
+
+The OTA and the bias run at half their earlier currents (IB1 = IB2 = 50 nA). Unless an entry
+names another run, its figures come from development runs of the schematic with `signoff sim
+--schematic` on 2026-12-25 between 04:35 and 05:25 UTC (run folders build/try/xp_*, not kept).
+
+- **Output common mode 25 mV low after the first halving.** The first cut halved each width, so
+  that a W = 0.5 device mirrored a W = 1 one (IB2 against the bias diode, M7's replica against M7):
+  the narrow-width shift of the models put M7 at 53 to 63 nA instead of 50 nA at tt and the common
+  mode 16 to 26 mV below vcm at tt and 37 to 43 mV below at ss_cold (ota_loops). Every mirror is
+  again built from equal fingers (0.5/8 in the IB1, IB2 and reference group, 0.5/4 for M1C and
+  M6). Then -1.5 to +4.4 mV at ss_cold.
+- **M1C and M6 at L = 8 left M1C 11 mV of margin at ss_cold.** Lengthened for M6's noise, M1C
+  raised node C by 44 mV; the window's lower edge fell to -0.31 V and M1C's drain margin to 11 mV
+  at ss_cold (ota_window). M1C and M6 are at L = 4: -0.33 V and 31 mV.
+- **The cascode-bias diode at L = 32 had no model.** The kit's MOS models stop at L = 20 um;
+  ngspice stops with "could not find a valid modelname". The NMOS cascode's diode is now a
+  standard-Vt device at 0.42/8, which also keeps n1 at 0.15 V for M7.
+- **The gain's rise over the codes and the phase margin of the strongest case exclude each
+  other.** A rise of 3 dB from code 0 to code 7 at tt needs L near 0.4 there, R1 = R2 near 1.2
+  MOhm. Three attempts, each meeting the rise (ota_loops, tt): R = 1.15 MOhm with the 400k
+  degeneration rose 2.9 dB but overshot 15.6% at code 7 (trimmed, tt); R = 1.2 MOhm with 600k rose
+  3.3 dB and overshot 8.4%; R = 1.2 MOhm with 1 MOhm rose 3.3 dB without overshoot at tt, but in
+  the strongest case (ff devices, high res, 130 nA, 1.98 V, 0 C) its differential margin fell to
+  45 deg at code 7, to 34.5 deg on one of the six mismatch seeds, L reached 0.80 at mean + 3
+  sigma and the seeds' step overshot up to 13.2% (loops, ff_hot). L in the strongest case is 1.6
+  to 1.9 times L at tt, so the strongest case's 65 deg, not C_XY, bounds R. R1 = R2 = 780k keeps
+  74 deg there (67 deg on the worst seed, overshoot at most 3.9%) and gives L = 0.27 and a rise of
+  1.4 dB at tt: the own row ota_gain_rise stays open (signoff/pending).
+- **Noise rises with R.** At tt the noise estimate gave 148, 158, 175 and 197 uV rms with R1 = R2
+  = 500k, 800k, 1.1M and 1.4M (400k degeneration), and with the 1 MOhm degeneration that stops the
+  overshoot 201 uV at tt and 213 uV at ff_hot. The PPFB raises the current gain from X to M4 for
+  the signal and for every source ahead of X alike (input pair, degeneration, R1, R2), while the
+  bandwidth grows with it: the integrated noise grows with the current gain. Lengthening M6, M7 and
+  IB1 at the same current moved the estimate from 165.9 (the earlier 100 nA design) to 162.4 uV at
+  ff_hot with R = 500k: their gm/ID falls little until L is near the models' 20 um limit.
+- **Noise: three attempts at ff_hot.** (1) Longer M6, M7, IB1 (M1C and M6 at L = 8, M7 and IB1
+  at L = 8): 160.2 uV at R = 500k. (2) M7 at 0.84/20 and IB1 at 0.42/10 in strong inversion: 146.7
+  uV with R = 700k and the output capacitors, 1.3% below the same design without it, but the
+  operating point failed at ss_cold and ss_hot (IB1's source-drain headroom), so it was left out.
+  (3) Output load capacitors: the noise bandwidth falls with the load, and the hold step's margin
+  (3 to 5 us against 12 us) pays for it. With R = 650k to 830k and 1.9 to 2.45 pF per output the
+  estimate gave 145 to 157 uV at ff_hot while the step settled in 10 to 14 us at ss_hot (trimmed);
+  no pair met both 150 uV and 12 us. The design keeps 2.45 pF with R = 780k: 150.6 uV at ff_hot,
+  139.3 at ss_hot, 135.0 at tt on the schematic, and 10.75 us at ss_hot.
+- **The macro drew 0.906 uA at code 7.** With the output capacitors (which take about 25 nA of
+  the outputs' charge each sample) the schematic drew 0.869 and 0.888 uA at codes 0 and 7 (supply
+  bench, tt). The bias then mirrored its reference into the PMOS diode through one of four
+  fingers (25 nA, feeding the IB1 sources at twice its size): 0.849 and 0.867 uA. With every leaf
+  extracted the macro drew 0.885 and 0.906 uA (run of 05:22 UTC, build/try/ext1), over the 0.9 uA
+  budget; the cascode-bias branches now run at 12.5 nA each instead of 25 nA: 0.858 and 0.876 uA
+  (run of 05:27 UTC, build/try/ext2).
