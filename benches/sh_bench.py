@@ -20,6 +20,7 @@ WARMUP = 4
 SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
 SH_CELLS = ("spicla_sh",)  # the top's wiring, over the leaves that signoff gives
 TRIM_VDD, TRIM_TEMP = 1.8, 27
+IREF = "100n"  # nominal reference current into the iref pin (specified 70 to 130 nA)
 # transient step bounds: 50 ns where a settling waveform is fitted (the model's block runs);
 # 100 ns where one is read (settling time, trajectories), within 0.05 us; 500 ns where only held
 # values and the step's peak are read, within 1 uV and 0.01% of the 50 ns run in 40% less CPU
@@ -72,13 +73,13 @@ def stimulus(levels):
     return "\n".join(f"+ {t:g}u {v:g}" for t, v in points)
 
 
-def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX):
+def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX, iref=IREF):
     conditions = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if trim_conditions else ""
     stop = PERIOD_US * len(levels) + 1
     return f"""* {title}, code {code}
 {header}{conditions}{cells}
 Vdd vdd 0 {{vdd}}
-Iref vdd iref 100n
+Iref vdd iref {iref}
 {trim_sources(code)}Vck ck 0 pulse(0 {{vdd}} 0 10n 10n 24.99u 50u)
 Rck ck clk 1k
 Vd vd 0 pwl(
@@ -95,14 +96,17 @@ Cln outn 0 5p
 .ic v(xdut.cmfb)=0.55 v(outp)={{vdd/2}} v(outn)={{vdd/2}}
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2) v(xdut.sump) v(xdut.sumn) v(vcm)
+save v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.z)
 tran 10n {stop:g}u 0 {tmax}
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let sump = v(xdut.sump) - v(vcm)
 let sumn = v(xdut.sumn) - v(vcm)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
+let rx = v(xdut.xota.x1) - v(xdut.xota.z)
+let ry = v(xdut.xota.x2) - v(xdut.xota.z)
 set wr_singlescale
-wrdata wave.txt vin vout v(xdut.p1a) v(xdut.p2) sump sumn outcm
+wrdata wave.txt vin vout v(xdut.p1a) v(xdut.p2) sump sumn outcm rx ry
 .endc
 .end
 """
@@ -115,11 +119,18 @@ class Record:
         self.vout = wave.values[:, 1]
         self.summing = wave.values[:, 4:6]  # summing nodes less vcm
         self.out_cm = wave.values[:, 6]  # output common mode less vcm
+        self.lcmfb = wave.values[:, 7:9]  # across R1 (X less Z) and R2 (Y less Z) in the OTA
 
     def summing_excursion(self, after):
         """Largest excursion of either summing node from vcm after time `after`."""
         keep = self.t >= after
         return float(abs(self.summing[keep]).max())
+
+    def lcmfb_swing(self, sample):
+        """Largest voltage across R1 or R2 during the hold of sample: R I_id / 2, the class AB
+        swing of X and Y that M4 answers."""
+        keep = (self.t >= sample.t_hold) & (self.t <= sample.t_end)
+        return float(abs(self.lcmfb[keep]).max())
 
     def judged(self, levels):
         got = self.samples[WARMUP:]
@@ -131,9 +142,15 @@ class Record:
         return shrecord.hold_record(self.t, self.vout, sample)
 
 
-def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench", tmax=TMAX):
-    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title, tmax), work)
-    vdd = TRIM_VDD if trim_conditions else float(os.environ["SIGNOFF_VDD"])
+def simulate(header, cells, levels, code, trim_conditions, work, title="trimmed bench", tmax=TMAX,
+             iref=IREF, vdd=None):
+    """The S/H transient; vdd is the supply that the header sets (default: the corner's), by which
+    the clock phases are read."""
+    kit.run_deck(deck(header, cells, levels, code, trim_conditions, title, tmax, iref), work)
+    if trim_conditions:
+        vdd = TRIM_VDD
+    elif vdd is None:
+        vdd = float(os.environ["SIGNOFF_VDD"])
     return Record(work, vdd)
 
 

@@ -1,19 +1,21 @@
 """Spicla OTA layout: draws cells/spicla_ota.spice device for device into build/layout/spicla_ota.gds.
 
-Rows from the bottom: the NMOS level shifters, cascode bias and trim inverters; the FVF shunts,
-M6, M7 and the NMOS cascodes; the degeneration and LCMFB resistors with the FVF compensation
-MIMs; the input quad; then the PMOS load, M3, and its PPFB segments M5; the PMOS outputs M4 in
-as many rows as they need; the IB1 sources with the PMOS cascodes and start-up.
+Rows from the bottom: the output load capacitors at the port spines; the IB2 sinks with the
+cascode bias, start-up detector and trim inverters; the FVF shunts, level shifters and M6 with
+M7 and the NMOS cascodes; the degeneration and LCMFB resistors with the FVF compensation MIMs;
+the input quad; the PMOS load M3; its PPFB segments M5; the PMOS outputs M4 in as many rows as
+they need; the IB1 sources with the PMOS cascodes and the start-up pull-ups.
 
 X (x1) and Y (x2) set the pole that bounds the positive feedback, so everything on them is
 drawn around one vertical axis, X's side left and Y's its mirror image right (fingers flipped,
-drain left): the input quad, the R1/R2 array, M3, M5 and M4. The gates of each M3, M5 and M4
-half are one poly bar with a single contact, so only drains need a track. This script routes
-X, Y and Z itself: on each side a met3 trunk beside the axis, reached by short met1 tracks on
-the lowest track of each channel; Z's trunk on the axis between them, then a vdd shield up to
-the top of the X and Y trunks. In the M5 channel, where each side reaches the other's gate bar,
-the two crossings run on their own tracks with the vdd track between them. The shared row
-module routes every other net.
+drain left): the input quad, the R1/R2 array, M3, M5 and M4, and so are the FVFs, the
+degeneration resistors and the cascodes. The gates of each M3, M5 and M4 half are one poly bar
+with a single contact, so only drains need a track. This script routes X, Y and Z itself: on
+each side a met3 trunk beside the axis, reached by short met1 tracks on the lowest track of each
+channel; Z's trunk on the axis between them, then a vdd shield up to the top of the X and Y
+trunks. In the M5 channel, where each side reaches the other's gate bar, the two crossings run
+on their own tracks with the vdd track between them. The shared row module routes every other
+net.
 """
 
 import math
@@ -24,8 +26,8 @@ from rows import Dummy, Flipped, GateBus, Resistors, build, draw_row, main
 # nets of the other channels: the PMOS output sources P nearest the pins
 NEAR_TRACKS = ("p1", "p2")
 
-# the second net of each differential pair that is not drawn mirrored takes its spine beside
-# the first's, so both see the same neighbours
+# the degeneration nodes' second spines beside the first's: placed each near its own middle pin,
+# they came nearer one input than the other (the summing nodes 0.91% apart against 0.61%)
 PAIRED = {"sa2": "sa1", "sb2": "sb1"}
 
 # ROUTED HERE: X and Y, Z, and the two crossings in the M5 channel; the other names are no nets
@@ -40,21 +42,29 @@ CHANNELS = {
     "m3": ("x1", "x2", "z"),
     "m5": ("x1", "x2", "jx1", "vdd", "jx2", "gap1"),
     "m4": ("x1", "x2", "p1", "gap1", "p2", "gap2"),
+    # mirrored rows off X and Y: each pair's nets on neighbouring tracks, and the outputs side by
+    # side between clear tracks, so that outp and outn see the same neighbours
+    "sinks": ("d1", "d2", "gap1", "outp", "outn", "gap2"),
+    "fvf": ("a1", "a2", "d1", "d2", "n1", "n2", "gap1", "outp", "outn", "gap2"),
+    "cascodes": ("p1", "p2", "gap1", "outp", "outn", "gap2"),
 }
+
+# rows on the axis with no X or Y: the pair of nets whose pins are each other's mirror image
+MIRRORED = {"sinks": ("d1", "d2"), "fvf": ("a1", "a2"), "cascodes": ("p1", "p2")}
 
 TRUNK = 1.5          # X and Y trunks from the axis; Z and the shield on it
 HALO = 8.0           # Magic's sidewall halo: no other net's spine this near the trunks
 EDGE = 2.2           # innermost fingers from the axis: the trunks' landings clear their stubs
 CORRIDOR = 2 * EDGE - 2.0  # spacer between the halves (two group gaps of 1.2 less the unit gap)
 M4_ROW_UNITS = 18    # largest count of M4 fingers a side in one row
-BODY = 20.0          # longest resistor segment (um): both arrays of one height, an even count each
+BODY = 30.0          # longest resistor segment (um): both arrays of one height, an even count each
 
 
 # PLACEMENT
 
-# mirror images whose names do not end in their side: the IB1 sources (A and B for their FVF
+# mirror images whose names do not end in their side: the IB1 and IB2 sources (A and B for their FVF
 # node C's side), and the degeneration resistors of the FVF devices, XRD3 on side 1's
-SIDES = {"XIB1A": "XIB1B", "XIB1B": "XIB1A", "XRD3": "XRD4", "XRD4": "XRD3"}
+SIDES = {"XIB1A": "XIB1B", "XIB1B": "XIB1A", "XIB2A": "XIB2B", "XIB2B": "XIB2A", "XRD3": "XRD4", "XRD4": "XRD3"}
 
 
 def other(name):
@@ -138,26 +148,36 @@ def rows_of(devices):
     quad = [[Dummy("XMB2")] + u("XMB2")[:half] + u("XMA1") + u("XMB2")[half:]]
     m5 = u("XM5C1") + u("XM5B1") + u("XM5A1")
     return [
-        ("other", "n", [["XIB2A", "XIB2B"], ["XMBN"], ["XMDN"], ["XSU1", "XSU2", "XSUIN"],
-                        ["XTI0N", "XTI1N", "XTI2N", "XDT0", "XDT1", "XDT2"]]),
-        ("other", "n", [["XMC1", "XMC2", "XMC2", "XMC1"], ["XMD1", "XMD2"], ["XM61", "XM62"],
-                        interleave(u("XM71"), u("XM72")), interleave(u("XMCN1"), u("XMCN2"))]),
+        # the output load capacitors at the port spines, X's side's mirrored so that both top
+        # plates come out side by side and outp and outn run alike to their spines
+        ("loads", "passive", [Flipped("XCL1"), "XCL2"]),
+        # each IB2 sink under its level shifter (side 2's on X's side), mirror images; the cascode
+        # bias, start-up detector and trim inverters between them
+        ("sinks", "n", [u("XIB2B"), ["XMBN"], ["XMDN"], ["XSU1", "XSU2", "XSUIN"],
+                        ["XTI0N", "XTI1N", "XTI2N", "XDT0", "XDT1", "XDT2"]] + mirror([u("XIB2B")])),
+        # each FVF's shunt, level shifter and M6 under the degeneration array that ends on its
+        # node A (side 2's on X's side), mirror images; M7 and the NMOS cascodes interleaved between
+        # them, so that outp and outn leave alike
+        ("fvf", "n", [u("XMC2"), ["XMD2"], u("XM62"), interleave(u("XM71"), u("XM72")),
+                      interleave(u("XMCN1"), u("XMCN2"))] + mirror([u("XMC2"), ["XMD2"], u("XM62")])),
         ("passive", "passive", passive_plan(devices)),
         ("quad", "n", on_axis(quad)),
         ("m3", "p", on_axis([GateBus([Dummy("XM31")] + u("XM31"), len(u("XM31")))])),
         ("m5", "p", on_axis([["XS5A1", "XS5B1", "XS5C1"], GateBus([Dummy("XM5C1")] + m5, len(m5))])),
         *m4_rows(devices),
-        # the PMOS cascodes over the M4 halves that feed them, each IB1 source on the side of its
-        # FVF node C (M1B of Y's side is on X's side of the quad); the start-up detector and the
-        # trim inverters left of them; the output pull-ups right, beside the cascode bias
-        ("cascodes", "p", [["XSUP", "XSUIP"], ["XTI0P", "XTI1P", "XTI2P"]]
-         + on_axis([u("XIB1B"), u("XMCP1")]) + [["XSUP1", "XSUP2"], ["XMBP"], ["XMDP"]]),
+        # the PMOS cascodes on the axis, interleaved so that outp and outn leave them alike, between
+        # the IB1 sources, each on the side of its FVF node C (M1B of Y's side is on X's side of
+        # the quad); the start-up detector and the trim inverters left of them; the output
+        # pull-ups right, beside the cascode bias
+        ("cascodes", "p", [["XSUP", "XSUIP"], ["XTI0P", "XTI1P", "XTI2P"], u("XIB1B"),
+                           interleave(u("XMCP1"), u("XMCP2")), [Flipped(name) for name in u("XIB1A")],
+                           ["XSUP1", "XSUP2"], ["XMBP"], ["XMDP"]]),
     ]
 
 
 def axis_offset(devices, kind, groups, pair=("x1", "x2")):
     """x of the axis in a row drawn from 0: midway between its pins on a pair of nets that are
-    mirror images (X and Y, or P1 and P2)."""
+    mirror images (X and Y, A1 and A2, P1 and P2)."""
     pins, _, _ = draw_row(Drawing("dry"), devices, kind, groups, 0.0, 0.0, "vdd" if kind == "p" else "vss")
     xs = [x for x, _, net in pins if net in pair]
     if not xs:
@@ -170,12 +190,13 @@ class Layout:
 
     def plan(self, devices):
         planned = rows_of(devices)
-        offsets = {k: axis_offset(devices, kind, groups, ("p1", "p2") if role == "cascodes" else ("x1", "x2"))
-                   for k, (role, kind, groups) in enumerate(planned) if role != "other"}
+        offsets = {k: axis_offset(devices, kind, groups, MIRRORED.get(role, ("x1", "x2")))
+                   for k, (role, kind, groups) in enumerate(planned) if role not in ("other", "loads")}
         self.axis = snap(max(offsets.values()))
         self.roles = [role for role, _, _ in planned]
         return [(kind, groups, snap(self.axis - offsets[k]), CHANNELS.get(role, NEAR_TRACKS)) if k in offsets
-                else (kind, groups) for k, (role, kind, groups) in enumerate(planned)]
+                else (kind, groups, "right") if role == "loads" else (kind, groups)
+                for k, (role, kind, groups) in enumerate(planned)]
 
     def route(self, draw, rows):
         axis = self.axis
@@ -183,7 +204,7 @@ class Layout:
         landings = {net: [] for net in trunks}
         for role, row in zip(self.roles, rows):
             own = row["own"]
-            if role in ("other", "cascodes"):
+            if role in ("other", "loads", *MIRRORED):
                 if own:
                     raise ValueError(f"X, Y or Z in a row off the axis: {own}")
                 continue

@@ -254,8 +254,16 @@ def dummy_resistors(draw, x0, yb, columns, body, net):
     return pins
 
 
-def mim(draw, x0, yb, size, top_net, bottom_net):
-    """cap_mim_m3_1: top plate (met4) brought out on a met3 island, bottom plate on a met3 tab."""
+def mim(draw, x0, yb, size, top_net, bottom_net, flipped=False):
+    """cap_mim_m3_1: top plate (met4) brought out on a met3 island, bottom plate on a met3 tab;
+    flipped, the mirror image, the top plate's island on the right."""
+    if flipped:
+        scratch = Drawing("mim")
+        pins, right, top = mim(scratch, x0, yb, size, top_net, bottom_net)
+        for polygon in scratch.cell.polygons:
+            polygon.mirror(((x0 + right) / 2, 0), ((x0 + right) / 2, 1))
+            draw.cell.add(polygon)
+        return [(snap(x0 + right - x), y, net) for x, y, net in pins], right, top
     plate = size + 0.28
     draw.box(MET3, x0, yb, x0 + plate, yb + plate)
     draw.box(CAPM, x0 + 0.14, yb + 0.14, x0 + 0.14 + size, yb + 0.14 + size)

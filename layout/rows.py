@@ -45,8 +45,8 @@ class Dummy:
 
 @dataclass(frozen=True)
 class Flipped:
-    """A finger of device name drawn with its drain left and its source right, so that a row can
-    be the mirror image of another about an axis."""
+    """A finger of device name drawn with its drain left and its source right, or a MIM with its
+    top plate's pin right, so that a row can be the mirror image of another about an axis."""
     name: str
 
 
@@ -91,7 +91,7 @@ def passive_row(draw, devices, items, x0, yb, rail):
                 raise ValueError(f"{name}: only square MIMs are drawn")
             # a dummy unit has both plates on the row's rail
             plates = [rail] * 2 if isinstance(item, Dummy) else devices[name]["nodes"][:2]
-            new, right, cap_top = mim(draw, x, yb, size, *plates)
+            new, right, cap_top = mim(draw, x, yb, size, *plates, flipped=isinstance(item, Flipped))
             top = max(top, cap_top)
             gap = CAP_KEEPOUT
         pins += new
@@ -186,6 +186,8 @@ def placed_devices(plan):
                 names.append(group)
             elif isinstance(group, Dummy):
                 continue
+            elif isinstance(group, Flipped):
+                names.append(group.name)
             else:
                 names += [owner(name) for name in group if isinstance(name, (str, Flipped))]
     return names

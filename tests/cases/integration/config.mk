@@ -12,8 +12,9 @@ export SDC_FILE = $(HERE)constraint.sdc
 export ADDITIONAL_LEFS = $(BUILT)/lef/spicla_sh.lef
 export ADDITIONAL_GDS = $(BUILT)/layout/spicla_sh.gds
 
-export DIE_AREA = 0 0 250 500
-export CORE_AREA = 10 10 240 490
+# the macro (182.9 x 474.6 um) at the core's right edge, 46.24 um up (macro.tcl), 16 um below the core's top
+export DIE_AREA = 0 0 250 547
+export CORE_AREA = 10 10 240 537
 export MACRO_PLACEMENT_TCL = $(HERE)macro.tcl
 export MACRO_PLACE_HALO = 1 1
 export IO_CONSTRAINTS = $(HERE)pins.tcl
