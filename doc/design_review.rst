@@ -211,7 +211,7 @@ its netlist. The runs are:
      - medium
      - X's devices and Y's drawn as mirror images about one axis, each M3, M5 and M4 half one gate bus, and X, Y and Z routed by the OTA's own script (layout/ota.py; design notes, OTA layout).
      - wiring bench: own rows x_wiring and y_wiring (40 fF), xy_balance (3%) and xy_coupling (5 fF) of signoff/spicla_sh.toml.
-     - Repair run: X and Y carry 137.6 and 152.5 fF, 10.2% apart. Own routes (wiring bench, 2026-12-25 05:18 UTC): 51.5 and 51.2 fF, 0.62% apart, 2.1 fF between them; x_wiring and y_wiring open on today's sizes (signoff/pending).
+     - Repair run: X and Y carry 137.6 and 152.5 fF, 10.2% apart. Own routes on the revision's sizes (wiring bench, 2026-12-25 05:49 UTC): 37.82 and 38.39 fF, 1.5% apart, 2.31 fF between them (96.5 and 98.8 fF with the shared routes on those sizes).
    * - M5-1
      - Magic's antenna check found ratios of 735, 722 and 708 on met2 (limit 400) on trim0 to trim2 in the OTA and the macro; signoff checks no antennas, and the LEF gave no antenna areas.
      - serious

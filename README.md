@@ -82,7 +82,8 @@ Own rows of signoff/spicla.toml, same run (every leaf extracted):
 | OTA back in reset after a full-scale reversal (us) | <= 20 | ss_hot | 5.8 |
 
 The drawn macro measured 179.0 x 427.7 um within its LEF outline in that run, with the OTA at
-144.5 x 121.8 um (182.9 x 433.8 and 148.5 x 127.9 um since the OTA routes X, Y and Z itself, below). Its supplies are two met4 rings (VDD outside,
+144.5 x 121.8 um (182.9 x 474.6 and 148.5 x 170.2 um on the revision's sizes, with the OTA's own
+routes of X, Y and Z, below). Its supplies are two met4 rings (VDD outside,
 VSS inside) that a standard power grid's met5 straps reach from any side, its signal pins sit on
 met3 tracks at the right edge, the analog ones 10 um below the digital ones, and the LEF gives
 each pin its gate and diffusion area. `signoff run signoff/spicla_sh.toml`, same run, passes Magic
@@ -102,10 +103,15 @@ runs, and doc/design-notes.md keeps each design failure with its cause and fix.
 
 Since that run the OTA (doc/ota_layout.png; the macro in doc/spicla_sh_layout.png) draws everything
 on its load nodes X and Y as mirror images about one axis and routes X, Y and Z by its own script
-(layout/ota.py). On the macro's extraction X and Y carry 51.5 and 51.2 fF of wiring (137.6 and
-152.5 fF in the CI run), 0.62% apart, with 2.1 fF between them, and Z 23.7 fF (wiring bench,
-2026-12-25 05:18 UTC); the rows x_wiring and y_wiring (at most 40 fF) wait for the revision's
-halved widths (signoff/pending). The OTA's own sign-off (`signoff run signoff/ota.toml`, 05:24 UTC) passes on this drawing, and so do DRC, LVS and extraction of the macro and the antenna bench.
+(layout/ota.py). On the revision's sizes, the macro's extraction gives X and Y 37.82 and 38.39 fF
+of wiring (96.5 and 98.8 fF with the shared routes on those sizes), 1.5% apart, with 2.31 fF
+between them, and Z 18.95 fF (wiring bench, 2026-12-25 05:49 UTC; rows x_wiring, y_wiring,
+xy_balance and xy_coupling). The macro's sign-off (`signoff run signoff/spicla_sh.toml`, started
+05:51 UTC) passes DRC, LVS, extraction, the LEF, its rebuilt views, the integration rows (the
+integration top now 547 um tall, for the taller macro) and the three planted faults on this
+drawing; of its rows only bias_ib1 and bias_ib2 miss, whose limits still ask for 100 nA while the
+revision's IB1 and IB2 are 50 nA. The OTA's own sign-off (05:43 UTC) ends open on ota_gain_rise
+(1.70 dB against 3; signoff/pending).
 
 ![Function bench at tt](doc/function_tt.png)
 

@@ -166,7 +166,7 @@ grow, which is open (signoff/pending, trim_authority).
 
 ## Layout and integration
 
-The macro measures 182.90 x 433.84 um (79,349 um2) within its LEF outline. The five blocks are
+The macro measures 182.90 x 474.64 um (86,812 um2) within its LEF outline. The five blocks are
 stacked, each drawn by its own script, inside two concentric met4 supply rings, and wired by the
 top level in a channel along the right edge:
 
@@ -175,8 +175,8 @@ top level in a channel along the right edge:
 | clock generator | spicla_clkgen | 125.9 x 67.8 | layout/clkgen.py |
 | CMFB | spicla_cmfb | 83.1 x 44.0 | layout/cmfb.py |
 | sampler | spicla_sampler | 115.6 x 108.8 | layout/sampler.py |
-| OTA | spicla_ota | 148.5 x 127.9 | layout/ota.py |
-| bias | spicla_bias | 59.8 x 31.3 | layout/bias.py |
+| OTA | spicla_ota | 148.5 x 170.2 | layout/ota.py |
+| bias | spicla_bias | 100.0 x 30.3 | layout/bias.py |
 
 The hold capacitors lie in two common-centroid rows of four units each inside a ring of dummy
 units tied to VSS. Every cell of the GDS is named spicla_* so that it cannot collide with other
@@ -188,12 +188,12 @@ Positions are from the origin of the LEF outline, in um.
 
 | pin | use | side | layer | x | y | gate area (um2) | diffusion area (um2) |
 |---|---|---|---|---|---|---|---|
-| VDD | power | ring (outside) | met4 | 1.0 to 3.0 and 174.30 to 181.90 | 1.0 to 3.0 and 430.19 to 432.19 | | |
-| VSS | ground | ring (inside) | met4 | 4.0 to 6.0 and 159.05 to 173.80 | 4.0 to 6.0 and 427.19 to 429.19 | | |
-| outp | analog out | right | met3 | 181.90 to 182.90 | 7.14 | 0.840 | 12.516 |
-| outn | analog out | right | met3 | 181.90 to 182.90 | 8.50 | 0.840 | 12.516 |
+| VDD | power | ring (outside) | met4 | 1.0 to 3.0 and 174.30 to 181.90 | 1.0 to 3.0 and 471.48 to 473.48 | | |
+| VSS | ground | ring (inside) | met4 | 4.0 to 6.0 and 159.05 to 173.80 | 4.0 to 6.0 and 468.48 to 470.48 | | |
+| outp | analog out | right | met3 | 181.90 to 182.90 | 7.14 | 0.840 | 7.516 |
+| outn | analog out | right | met3 | 181.90 to 182.90 | 8.50 | 0.840 | 7.516 |
 | vcm | analog in | right | met3 | 181.90 to 182.90 | 9.86 | | 2.016 |
-| iref | analog in | right | met3 | 181.90 to 182.90 | 11.22 | 8.000 | 0.500 |
+| iref | analog in | right | met3 | 181.90 to 182.90 | 11.22 | 16.000 | 1.000 |
 | inp | analog in | right | met3 | 181.90 to 182.90 | 12.58 | | 1.200 |
 | inn | analog in | right | met3 | 181.90 to 182.90 | 13.94 | | 1.200 |
 | trim0 | digital in | right | met3 | 181.90 to 182.90 | 24.14 | 0.126 | 0.4225 |

@@ -78,7 +78,7 @@ ota_loops` on the same drawing.
   C's wiring adds to the 100 fF compensation capacitor.
 
 The entries below are from the wiring bench (`signoff sim signoff/spicla_sh.toml wiring`) on the
-whole macro's extraction of each drawing, 2026-12-25 between 04:20 and 05:20 UTC, and name their
+whole macro's extraction of each drawing, 2026-12-25 between 04:20 and 05:50 UTC, and name their
 own runs where they differ; X, Y and Z are xota_x1, xota_x2 and xota_z there.
 
 - **X and Y at 137.6 and 152.5 fF on the shared row routing.** Each finger had its own gate pin,
@@ -117,7 +117,33 @@ own runs where they differ; X, Y and Z are xota_x1, xota_x2 and xota_z there.
   widths (M3 5 and M4 10 + 1 + 2 + 4 units of 0.5/2, M5 units of 0.5/4, M1A and M1B W = 10,
   resistors doubled; `signoff extract` of the OTA alone, 2026-12-25 about 05:10 UTC, the netlist
   a throwaway copy) the same script gives 37.8 and 38.2 fF, 1.1% apart, 2.3 fF between them.
-  Rows x_wiring and y_wiring stay open until those sizes are in cells/ (signoff/pending).
+  With the sizes of the revision in cells/ (entries below) the rows are met.
+- **Outputs 1.18% apart with the output load capacitors side by side.** The revision's two
+  2.45 pF MIMs (35 um square), drawn one beside the other at the end of the passive row, left outn's
+  top plate 37 um nearer the port spines than outp's: outp and outn 319.35 and 315.62 fF on the
+  macro (wiring bench on that drawing, 2026-12-25 05:39 UTC), against the 1%
+  row. They now have a row of their own at the port spines, X's side's drawn mirrored so that both
+  top plates come out side by side, and the PMOS and NMOS cascodes are interleaved on the axis:
+  0.53%. The taller OTA then stopped the integration bench's grid (PDN-0179: an unrepairable
+  channel 7.5 um tall above the macro); its top grew from 500 to 547 um tall, 16 um above the
+  macro as before. A top of 560 um gave one Magic antenna violation on a trim register flop's
+  met2 (ratio 2784.94 against 2783.32), its routes from the far edge being longer.
+- **FVF nodes A and D unequal on the two sides.** With the shunts and level shifters still left in
+  their row and the degeneration resistors split into mirrored arrays, A took 22.5 and 11.9 fF; with
+  the shunts mirrored but the IB2 sinks left, D took 37.7 and 11.8 fF, and outp and outn 1.09%
+  apart. Each side's IB2 sink, shunt, level shifter and M6 now lie under its own degeneration array,
+  mirror images, with M7 and the NMOS cascodes interleaved between them, and those rows order their
+  channels in pairs, the outputs side by side between clear tracks: A 8.0 and 8.0 fF, D 10.4 and
+  10.7 fF, outp and outn 0.32% apart. Placing the degeneration nodes' spines each near its own
+  pins, not beside its partner's, brought the summing nodes to 0.91% apart (0.61% paired), so they
+  stay paired.
+- **X and Y on the revision's sizes.** With M3 5 and M4 10 + 1 + 2 + 4 units of 0.5/2, M5 in
+  units of 0.5/4, R1 = R2 = 813 um and the output load capacitors, X and Y carry 37.82 and
+  38.39 fF, 1.5% apart, 2.31 fF between them, and Z 18.95 fF (run of 05:49 UTC), against 96.5 and
+  98.8 fF with the shared routes on the same sizes (05:39 UTC). The OTA loops bench at tt
+  (`signoff sim signoff/spicla.toml ota_loops --corner tt`, 05:59 UTC, every leaf extracted) puts
+  the X/Y pole at 726 to 874 kHz over the codes, against 517 to 649 kHz on the shared routes
+  (06:00 UTC), and the FVF loops' margin at 66.9 deg against 64.1.
 
 ## Macro layout
 
