@@ -422,3 +422,21 @@ names another run, its figures come from development runs of the schematic with 
   extracted the macro drew 0.885 and 0.906 uA (run of 05:22 UTC, build/try/ext1), over the 0.9 uA
   budget; the cascode-bias branches now run at 12.5 nA each instead of 25 nA: 0.858 and 0.876 uA
   (run of 05:27 UTC, build/try/ext2).
+- **M5 at L = 4 moves the output common mode with the code.** Halving the load kept M3 and M4 at
+  0.5/2 units but needs M5 in half units, drawn as 0.5/4. At equal VSG the L = 4 devices carry
+  less than their W/L says, so X sits higher than M3's share alone would set it and M4 gives more:
+  M7 carries 53 to 63 nA over the codes at tt (50 nA planned) and 62 to 80 nA at ff_hot, and the
+  output common mode moves by up to 14 mV between codes 0 and 7 (ota_loops). Back at the earlier
+  load (M3 ten 0.5/2 units, M5 1, 2, 4 units, M4 20 + 2, 4, 8 units, at half the current), M7
+  stays within 54 to 55 nA at tt over the codes, but L rises by a fifth at the same R (0.33 at code
+  7, tt, R = 780k), and the strongest case's six seeds then reached 56 deg and 9.6% overshoot; with
+  R = 650k to bring L back, the hold step settled in 12.8 us at ss_hot. The half units at L = 4
+  stay; the common-mode row with ten mismatch seeds at ss_cold gave -29.3 to +5.7 mV against 30
+  mV with every leaf extracted (ota_hold, run of 05:38 UTC, build/try/ext7).
+- **The class AB swing of X is 0.36 V, not 0.2 V.** With R = 780k and the 400k degeneration the
+  voltage across R1 and R2 on the full-scale steps reaches 0.363 V at tt (trimmed, x_swing_v,
+  every leaf extracted, run of 05:36 UTC). The plan scaled the degeneration with R to hold it
+  near 0.2 V; the step's overshoot that this was to prevent stays under 0.05% at tt and under 5%
+  on the strongest case's seeds, while a degeneration of 700k would add about 7% to the noise
+  estimate at ff_hot (the degeneration resistors make 11% of it), so the degeneration stays at
+  400k.
