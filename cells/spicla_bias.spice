@@ -11,5 +11,5 @@ XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58
 
 * CMFB REPLICA (M7 at its nominal IB1 / 2)
 XMP2 vbcm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMP1: 25 nA
-XMN3 vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of OTA M7 (two) at half its current
+XMN3 vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ two fingers of OTA M7 (four) at half its current
 .ends spicla_bias

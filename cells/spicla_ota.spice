@@ -67,8 +67,8 @@ XMCP2 outn vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=1.16 as=1.16
 * NMOS OUTPUTS FROM THE FVF NODES (class AB) AND CMFB DEVICES
 XM61 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of XMC1: IB1
 XM62 n2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM71 n1 cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ I4 - I6 = IB1; L = 8 for its noise; replica XMN3 in bias at half width
-XM72 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XM71 n1 cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ I4 - I6 = IB1; W/L 1/2 for gm: the output common mode under mismatch; replica XMN3 in bias at half width
+XM72 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 XMCN1 outp vcn n1 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ weak-inversion cascode: gain
 XMCN2 outn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 

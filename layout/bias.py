@@ -15,7 +15,7 @@ def rows_of(devices):
     return [
         # XMN2, one finger of XMN1's four, at the centre
         ("n", [[Dummy("XMN1"), "XMN1", "XMN1", "XMN2", "XMN1", "XMN1", Dummy("XMN1")],
-               [Dummy("XMN3"), "XMN3", Dummy("XMN3")]]),
+               [Dummy("XMN3"), "XMN3", "XMN3", Dummy("XMN3")]]),
         ("passive", [Resistors([None] + ["XRF"] * FILTER_SEGMENTS + [None], ["XRF"], body), "XCF"]),
         ("p", [[Dummy("XMP1"), "XMP1", "XMP2", Dummy("XMP2")]]),
     ]

@@ -39,9 +39,9 @@ Rsn outn_src outn 100k
 Clp outp 0 5p
 Cln outn 0 5p
 Ibcm vdd vbcm 25n
-Xrep vbcm vbcm 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xm71 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-Xm72 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xrep vbcm vbcm 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xm71 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+Xm72 n7 cmfb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 Vn7 n7 0 0.3 $ near the OTA's n1
 Xdut vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b spicla_cmfb
 .ends cmfb_case
