@@ -4,10 +4,18 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings R1 to R9), and a second reading of
 the plan added two cases (C1, C2). The review of the first whole S/H added M2-1 to M2-6, the
 review of the drawn macro L1 to L6, a review of the model, the noise estimate and the trim M4-1 to
-M4-5, and a review of the drawn macro as an integrator and a mask shop read it M5-1 to M5-6. Each
+M4-5, a review of the drawn macro as an integrator and a mask shop read it M5-1 to M5-6, and a
+review of the revision at half the power P6-1 to P6-5 (the plan's review of that revision). Each
 line names the bench or test that covers the finding and its latest result, and every figure names
 its netlist. The runs are:
 
+- "Revision run": ``.ci/run`` in a fresh clone with an empty HOME, started 2026-12-25 06:18 UTC,
+  commit 4c98774, on the revision at half the current (IB1 = IB2 = 50 nA, R1 = R2 = 780k, the
+  OTA's own routes of X, Y and Z). signoff/spicla.toml and signoff/spicla_sh.toml give SIGNOFF
+  PASS, signoff/ota.toml SIGNOFF OPEN on ota_gain_rise. Lines P6-1 to P6-5 give its figures, with
+  two runs on the same commit after it: the OTA block bench at every corner ("block run",
+  ``signoff sim signoff/spicla.toml ota_loops``, 06:44 UTC) and ``make strongest`` (06:43 UTC).
+  The other lines keep the figures of the runs below, made on the design at 100 nA.
 - "Repair run": ``.ci/run`` in a fresh clone with an empty HOME, started 2026-12-25 03:16 UTC, on
   the drawn macro as repaired for M4 and M5 (leaves renamed spicla_*, hold capacitors in two rows
   inside dummy units, supply rings, met3 pins, antenna diodes, resized clock drivers). All three
@@ -248,6 +256,36 @@ its netlist. The runs are:
      - The comment says so; the buses now lie between two trim buses.
      - Reading of layout/spicla_sh.py.
      - Comment corrected.
+   * - P6-1
+     - The X/Y pole fails the phase margin at high L: with C_XY about 150 fF the strongest PPFB needs R near 1.5 MOhm for L = 0.6, and the X/Y pole falls near the crossover (35 deg at code 7 estimated on the drawing then).
+     - serious
+     - X, Y and Z drawn by explicit, mirror-symmetric routes in layout/ota.py with a supply track between X and Y; R1 = R2 chosen from the margin of the strongest case (ff devices, high res and cap, 130 nA, 1.98 V, 0 C): 780k.
+     - Own rows x_wiring, y_wiring, xy_balance, xy_coupling (signoff/spicla_sh.toml, wiring bench); pm_differential_revision (at least 65 deg, every code and corner) and pm_differential_strongest (loops); ota_loops' X/Y pole (xy_pole_khz).
+     - Revision run: X and Y carry 37.8 and 38.4 fF of wiring, 1.50% apart, with 2.31 fF between them (137.6 and 152.5 fF, 10.2% apart, in the repair run); the differential margin is at least 81.0 deg at every code and corner (fs_cold); 72.6 deg at code 7 in the strongest case. Block run: X/Y pole 724 kHz at code 7 and 871 kHz at code 0 at tt, 8.7 times the loop's 83.7 kHz crossover at code 7 (06:44 UTC, same commit).
+   * - P6-2
+     - Without cascodes the gain targets do not close: about 47 dB at code 0 with L = 0.6.
+     - serious
+     - Cascodes kept, their bias branches at 12.5 nA each (25 nA planned; halved again for the 0.9 uA budget); no gain-error authority target.
+     - ota_open_loop_gain (signoff/ota.toml); hold_gain_error_trimmed (at most 0.1% after trim, every corner).
+     - Revision run: the OTA alone gives 67.0 to 70.2 dB at codes 0 and 7 over the corners (limit 52); gain error after trim -0.010 to -0.025% (within 0.1%).
+   * - P6-3
+     - The strongest corner was named wrongly (ss_cold) and L <= 0.8 under mismatch could not hold with L = 0.6 at tt.
+     - serious
+     - The strongest case is ff devices, high res and cap and a 130 nA reference, at the supply and temperature of a sweep (make strongest: 1.98 V, 0 C); the six mismatch seeds run there; R sized so that L stays far below 0.8.
+     - Command bench strongest (sweep, make strongest); loops at ff_hot runs the strongest case: own rows ppfb_loop_gain_mismatch (mean + 3 sigma), pm_differential_mismatch, step_overshoot_mismatch, pm_differential_strongest.
+     - make strongest (06:43 UTC, same commit): L at code 7 is 0.420 at 1.98 V and 0 C, the largest of nine points (0.385 at 1.62 V, 70 C), and the margin least there (72.6 deg). Revision run: over the six seeds L is 0.55 at mean + 3 sigma, the margin at least 71.7 deg and the step overshoot at most 0.72%.
+   * - P6-4
+     - The FVF loops lose their margin when IB2 drops and Gm rises.
+     - serious
+     - IB2 = IB1 = 50 nA; currents scaled together with widths, so the main crossover falls with the FVF's.
+     - ota_loops (FVF margin and FVF-to-main ratio at every code) on the extracted OTA; the strongest-case sweep prints both.
+     - Block run: FVF margin 66.2 to 68.3 deg and 8.2 to 13.4 times the main crossover at every code and corner (06:44 UTC, same commit); sweep: 67.4 deg and 5.8 times in the strongest case.
+   * - P6-5
+     - A much larger R undoes the degeneration: the class AB swing R I_id / 2 grows and the step overshoots.
+     - serious
+     - R held at 780k by the strongest case; the degeneration at 400k (not scaled with R: the noise estimate would rise about 7% at ff_hot), the swing printed.
+     - step_overshoot_codes, step_overshoot_trimmed, step_overshoot_mismatch; trimmed prints x_swing_v.
+     - Revision run: step overshoot at most 0.05% at every code and corner, 0.72% on the six seeds of the strongest case; the swing across R1 and R2 on the full-scale steps is 0.27 to 0.43 V (ff_hot to ss_cold), against about 0.2 V planned (doc/design-notes.md, 'Half the power').
 
 Mismatch rows
 -------------

@@ -52,66 +52,50 @@ block runs of that S/H, and the noise row is an estimate from .noise, because ng
 periodic noise analysis. The four specification corners are joined by an own corner, fs_cold (fs,
 1.62 V, 0 C, high res and cap), where the start-up detector's release level is highest.
 
-In the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, started 03:16 UTC,
-27 min 2 s on 8 cores, 196 CPU minutes) all three configurations give SIGNOFF PASS. Every
-binding row is met at every corner. The trim chose code 7 at every corner, but the trim's whole
-range is 0.005 to 0.007% of gain error, below what one tester reading resolves (doc/datasheet.md
-gives the averaging it needs; open item trim_authority). The model's SNDR is 66.7 to 67.9 dB
-(limit 48), its held outputs agree with the transistors' within 0.12 mV and its output 6 us
-after clk falls within 0.07 mV (limits 1 mV). The stretch row on noise, now with the sampling
-phase's own .noise in the estimate, is missed at tt, ss_hot and ff_hot (152.6 to 165.5 uV rms,
-limit 150) and is listed in signoff/pending with two more open items: the trim's authority, and
-the antenna rule, which signoff does not check and an own bench holds.
+The OTA and the bias now run at half their first currents (IB1 = IB2 = 50 nA), and the OTA draws
+its load nodes X, Y and Z by its own routes. In the CI run of 2026-12-25 (`.ci/run` in a fresh
+clone with an empty HOME, started 06:18 UTC, commit 4c98774; `make test` 23 min 38 s on 8 cores,
+166 CPU minutes) signoff/spicla.toml and signoff/spicla_sh.toml give SIGNOFF PASS and
+signoff/ota.toml gives SIGNOFF OPEN on its one open row. Every binding row is met at every
+corner, and the stretch row on noise too (124 to 147 uV rms, limit 150). The macro draws 0.868
+and 0.886 uA at codes 0 and 7 (1.52 uA before), and the hold step settles in 10.3 us at worst
+(ss_hot). The model's SNDR is 67.5 to 69.1 dB (limit 48) and its held outputs agree with the
+transistors' within 0.11 mV. Open (signoff/pending): the OTA's gain rises 1.85 dB from code 0 to
+code 7 at tt against an own row of 3 dB, bounded by the phase margin of the strongest case and by
+the noise (three attempts in doc/design-notes.md); the trim's range (0.011 to 0.014% over the
+codes); the summing nodes inside the sampler, still routed by the shared row module; and the
+antenna rule, which signoff does not check and an own bench holds.
 
-Own rows of signoff/spicla.toml, same run (every leaf extracted):
+Own rows, same run (every leaf extracted; the macro rows on the whole macro's extraction):
 
 | own row | limit | corner | worst |
 |---|---|---|---|
-| step overshoot at each of the 8 codes (%) | <= 5 | all five | 0.08 |
-| step overshoot at the trimmed code (%) | <= 5 | all five | 0.08 |
-| PPFB loop gain L at code 7, 6 mismatch seeds | <= 0.8 | ss_cold | 0.24 |
-| differential phase margin at code 7, 6 seeds (deg) | >= 60 | ss_cold | 79 |
-| step overshoot at code 7, 6 seeds (%) | <= 5 | ss_cold | 0.08 |
-| supply current, 20 seeds (uA) | <= 3.0 | tt | 1.63 |
-| held error, nominal code, 10 seeds (mV / LSB) | <= 9.5 | tt | 0.25 / 0.06 |
-| output common mode in hold, codes 0 and 7, 10 seeds (mV from vcm) | within +/-30 | ss_cold | -20 |
-| OTA current in hold, codes 0 and 7, 10 seeds (uA) | <= 2.4 | ss_cold | 1.17 |
-| start-up detector release margin, 10 seeds (mV) | >= 50 | fs_cold | 195 |
-| model agreement at tt, the model fault's row (mV) | <= 1 | tt | 0.10 |
-| model against transistors 6 us after clk falls, full-scale reversals (mV) | <= 1 | ss_cold | 0.07 |
-| OTA back in reset after a full-scale reversal (us) | <= 20 | ss_hot | 5.8 |
+| supply current, whole macro, codes 0 and 7 (uA) | <= 0.9 | tt | 0.886 |
+| hold step settling to 0.1% of FS (us) | <= 12 | all five | 10.25 (ss_hot) |
+| differential phase margin, every code (deg) | >= 65 | all five | 81.0 (fs_cold) |
+| differential phase margin, strongest case, every code (deg) | >= 65 | ff, high res, 130 nA, 1.98 V, 0 C | 72.6 |
+| PPFB loop gain L at code 7, 6 seeds, mean + 3 sigma | <= 0.8 | strongest case | 0.55 |
+| differential phase margin at code 7, 6 seeds (deg) | >= 60 | strongest case | 71.7 |
+| step overshoot at each code / at code 7 on 6 seeds (%) | <= 5 | all five / strongest case | 0.05 / 0.72 |
+| gain error after trim (%) | within 0.1 | all five | -0.025 (ss_hot) |
+| held error after trim (mV) | <= 2 | all five | 0.20 (ss_hot) |
+| output common mode in hold, codes 0 and 7, 10 seeds (mV from vcm) | within +/-30 | ss_cold | -21.8 |
+| start-up detector release margin, 10 seeds (mV) | >= 50 | fs_cold | 230 |
+| model against transistors 6 us after clk falls (mV) | <= 1 | ff_hot | 0.69 |
+| wiring on X and on Y (fF); X against Y (%); X to Y (fF) | <= 40; <= 3; <= 5 | macro | 38.4; 1.50; 2.31 |
+| OTA gain, code 7 less code 0 (dB), signoff/ota.toml | >= 3 | tt | 1.85 (open) |
 
-The drawn macro measured 179.0 x 427.7 um within its LEF outline in that run, with the OTA at
-144.5 x 121.8 um (182.9 x 474.6 and 148.5 x 170.2 um on the revision's sizes, with the OTA's own
-routes of X, Y and Z, below). Its supplies are two met4 rings (VDD outside,
+The drawn macro measures 182.9 x 474.6 um within its LEF outline, the OTA 148.5 x 170.2 um (its
+2.45 pF output capacitors in a row of their own). Its supplies are two met4 rings (VDD outside,
 VSS inside) that a standard power grid's met5 straps reach from any side, its signal pins sit on
-met3 tracks at the right edge, the analog ones 10 um below the digital ones, and the LEF gives
-each pin its gate and diffusion area. `signoff run signoff/spicla_sh.toml`, same run, passes Magic
-and KLayout DRC, netgen LVS and extraction of the five leaves and the top, and the LEF check, and
-holds its own rows at the four specification corners: on the whole macro's extraction a held
-error of 0.35 mV at worst, 1.53 uA of supply current, a pedestal of 0.14 mV and 0.86 ns of skew
-between a clock phase and its complement (ss_cold, limit 2 ns); sump and sumn carry wiring within
-0.11% of each other and outp and outn within 0.21%; on each extracted leaf the bias mirrors,
-switch resistances, CMFB sensing, clock timing and currents of the plan; Magic's antenna check
-finds 0 violations on every cell; and the stock OpenROAD flow places, powers and routes the macro
-in a small top with a trim register (tests/cases/integration) with 0 unconnected supply pins,
-0 route and 0 antenna violations. `signoff run signoff/ota.toml` holds the OTA alone to at least
-52 dB of open-loop gain at codes 0 and 7: 66.0 dB at worst (ss_hot). The comparison with
-schematics, `make schematic`, was last run before the leaves were drawn. doc/design_review.rst
-traces each review finding, the crossings, the mismatch rows and the planted faults to their
-runs, and doc/design-notes.md keeps each design failure with its cause and fix.
-
-Since that run the OTA (doc/ota_layout.png; the macro in doc/spicla_sh_layout.png) draws everything
-on its load nodes X and Y as mirror images about one axis and routes X, Y and Z by its own script
-(layout/ota.py). On the revision's sizes, the macro's extraction gives X and Y 37.82 and 38.39 fF
-of wiring (96.5 and 98.8 fF with the shared routes on those sizes), 1.5% apart, with 2.31 fF
-between them, and Z 18.95 fF (wiring bench, 2026-12-25 05:49 UTC; rows x_wiring, y_wiring,
-xy_balance and xy_coupling). The macro's sign-off (`signoff run signoff/spicla_sh.toml`, started
-05:51 UTC) passes DRC, LVS, extraction, the LEF, its rebuilt views, the integration rows (the
-integration top now 547 um tall, for the taller macro) and the three planted faults on this
-drawing; of its rows only bias_ib1 and bias_ib2 miss, whose limits still ask for 100 nA while the
-revision's IB1 and IB2 are 50 nA. The OTA's own sign-off (05:43 UTC) ends open on ota_gain_rise
-(1.70 dB against 3; signoff/pending).
+met3 tracks at the right edge, and the LEF gives each pin its gate and diffusion area.
+`signoff run signoff/spicla_sh.toml`, same run, passes Magic and KLayout DRC, netgen LVS and
+extraction of the five leaves and the top, the LEF check and the three planted layout faults;
+Magic's antenna check finds 0 violations on every cell; and the stock OpenROAD flow places,
+powers and routes the macro in a small top with a trim register (tests/cases/integration) with 0
+unconnected supply pins, 0 route and 0 antenna violations. doc/design_review.rst traces each
+review finding, the mismatch rows and the planted faults to their runs, and doc/design-notes.md
+keeps each design failure with its cause and fix.
 
 ![Function bench at tt](doc/function_tt.png)
 

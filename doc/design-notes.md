@@ -482,7 +482,10 @@ names another run, its figures come from development runs of the schematic with 
   (3 to 5 us against 12 us) pays for it. With R = 650k to 830k and 1.9 to 2.45 pF per output the
   estimate gave 145 to 157 uV at ff_hot while the step settled in 10 to 14 us at ss_hot (trimmed);
   no pair met both 150 uV and 12 us. The design keeps 2.45 pF with R = 780k: 150.6 uV at ff_hot,
-  139.3 at ss_hot, 135.0 at tt on the schematic, and 10.75 us at ss_hot.
+  139.3 at ss_hot, 135.0 at tt on the schematic, and 10.75 us at ss_hot. With every leaf
+  extracted and X, Y and Z on the OTA's own routes the estimate is 124.3 to 147.3 uV rms over the
+  five corners (147.3 at ff_hot) and the step settles in 10.25 us at ss_hot (CI run started
+  2026-12-25 06:18 UTC, commit 4c98774): the stretch row is met.
 - **The macro drew 0.906 uA at code 7.** With the output capacitors (which take about 25 nA of
   the outputs' charge each sample) the schematic drew 0.869 and 0.888 uA at codes 0 and 7 (supply
   bench, tt). The bias then mirrored its reference into the PMOS diode through one of four
@@ -508,3 +511,10 @@ names another run, its figures come from development runs of the schematic with 
   on the strongest case's seeds, while a degeneration of 700k would add about 7% to the noise
   estimate at ff_hot (the degeneration resistors make 11% of it), so the degeneration stays at
   400k.
+- **R_XY C_XY is 0.12 of the closed loop's time constant, not 0.1.** At code 7 and tt the X/Y
+  pole of the extracted OTA lies at 724 kHz (ota_loops, block run of 06:44 UTC on commit 4c98774)
+  and the differential loop crosses at 83.7 kHz (loops, CI run): 220 ns against 1.9 us. The limit
+  of 0.1 stood for the point at which the step began to overshoot on the earlier drawing; here the
+  step overshoots at most 0.05% at every code and corner and 0.72% on the strongest case's six
+  seeds, so R1 = R2 stay at 780k, which the noise estimate (147.3 uV at ff_hot against 150) leaves
+  no room to raise in any case.
