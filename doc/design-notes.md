@@ -338,6 +338,21 @@ started 2026-12-25 03:16 UTC.
   mismatch rows now run there from signoff's samples at ff_hot, L at mean + 3 sigma as the plan
   asks, and two own rows hold the revision's 65 deg at every code: pm_differential_strongest and
   pm_differential_revision (every corner).
+  These figures are of the design at 100 nA with R = 250k. On the half-current design (R1 = R2 =
+  780k, the OTA's own routes of X, Y and Z) the sweep (`make strongest`, 2026-12-25 06:43 UTC, on
+  the CI run's commit 4c98774, 28 s) still finds the strongest point at 1.98 V and 0 C:
+
+  | vdd (V) | temp (C) | L | differential PM (deg) | FVF PM (deg) | FVF / main crossover |
+  |---|---|---|---|---|---|
+  | 1.62 | 0 | 0.392 | 75.1 | 67.6 | 6.49 |
+  | 1.62 | 27 | 0.390 | 75.4 | 67.7 | 6.50 |
+  | 1.62 | 70 | 0.385 | 75.9 | 67.9 | 6.48 |
+  | 1.80 | 0 | 0.406 | 73.9 | 67.5 | 6.14 |
+  | 1.80 | 27 | 0.403 | 74.2 | 67.6 | 6.17 |
+  | 1.80 | 70 | 0.397 | 74.8 | 67.8 | 6.17 |
+  | 1.98 | 0 | 0.420 | 72.6 | 67.4 | 5.82 |
+  | 1.98 | 27 | 0.416 | 73.0 | 67.5 | 5.86 |
+  | 1.98 | 70 | 0.408 | 73.6 | 67.8 | 5.88 |
 
 ## Sampler and CMFB
 
