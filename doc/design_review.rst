@@ -14,7 +14,7 @@ its netlist. The runs are:
   OTA's own routes of X, Y and Z). signoff/spicla.toml and signoff/spicla_sh.toml give SIGNOFF
   PASS, signoff/ota.toml SIGNOFF OPEN on ota_gain_rise. Lines P6-1 to P6-5 give its figures, with
   two runs on the same commit after it: the OTA block bench at every corner ("block run",
-  ``signoff sim signoff/spicla.toml ota_loops``, 06:44 UTC) and ``make strongest`` (06:43 UTC).
+  ``signoff sim signoff/spicla.toml ota_loops``, ended 06:43 UTC) and ``make strongest`` (06:43 UTC).
   The other lines keep the figures of the runs below, made on the design at 100 nA.
 - "Repair run": ``.ci/run`` in a fresh clone with an empty HOME, started 2026-12-25 03:16 UTC, on
   the drawn macro as repaired for M4 and M5 (leaves renamed spicla_*, hold capacitors in two rows
@@ -261,7 +261,7 @@ its netlist. The runs are:
      - serious
      - X, Y and Z drawn by explicit, mirror-symmetric routes in layout/ota.py with a supply track between X and Y; R1 = R2 chosen from the margin of the strongest case (ff devices, high res and cap, 130 nA, 1.98 V, 0 C): 780k.
      - Own rows x_wiring, y_wiring, xy_balance, xy_coupling (signoff/spicla_sh.toml, wiring bench); pm_differential_revision (at least 65 deg, every code and corner) and pm_differential_strongest (loops); ota_loops' X/Y pole (xy_pole_khz).
-     - Revision run: X and Y carry 37.8 and 38.4 fF of wiring, 1.50% apart, with 2.31 fF between them (137.6 and 152.5 fF, 10.2% apart, in the repair run); the differential margin is at least 81.0 deg at every code and corner (fs_cold); 72.6 deg at code 7 in the strongest case. Block run: X/Y pole 724 kHz at code 7 and 871 kHz at code 0 at tt, 8.7 times the loop's 83.7 kHz crossover at code 7 (06:44 UTC, same commit).
+     - Revision run: X and Y carry 37.8 and 38.4 fF of wiring, 1.50% apart, with 2.31 fF between them (137.6 and 152.5 fF, 10.2% apart, in the repair run); the differential margin is at least 81.0 deg at every code and corner (fs_cold); 72.6 deg at code 7 in the strongest case. Block run: X/Y pole 724 kHz at code 7 and 871 kHz at code 0 at tt, 8.7 times the loop's 83.7 kHz crossover at code 7 (06:43 UTC, same commit).
    * - P6-2
      - Without cascodes the gain targets do not close: about 47 dB at code 0 with L = 0.6.
      - serious
@@ -279,7 +279,7 @@ its netlist. The runs are:
      - serious
      - IB2 = IB1 = 50 nA; currents scaled together with widths, so the main crossover falls with the FVF's.
      - ota_loops (FVF margin and FVF-to-main ratio at every code) on the extracted OTA; the strongest-case sweep prints both.
-     - Block run: FVF margin 66.2 to 68.3 deg and 8.2 to 13.4 times the main crossover at every code and corner (06:44 UTC, same commit); sweep: 67.4 deg and 5.8 times in the strongest case.
+     - Block run: FVF margin 66.2 to 68.3 deg and 8.2 to 13.4 times the main crossover at every code and corner (06:43 UTC, same commit); sweep: 67.4 deg and 5.8 times in the strongest case.
    * - P6-5
      - A much larger R undoes the degeneration: the class AB swing R I_id / 2 grows and the step overshoots.
      - serious

@@ -215,7 +215,7 @@ that range or step, with the noise row's estimate on a single hold (124 to 147 u
 
 The gain error at each code, at 1.8 V and 27 C on the typical process (trimmed bench, same run),
 with the OTA's open-loop gain and the PPFB's loop gain L on the extracted OTA at tt (ota_loops,
-block run of 2026-12-25 06:44 UTC on the same commit):
+block run of 2026-12-25 06:43 UTC on the same commit):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|

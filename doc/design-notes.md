@@ -527,7 +527,7 @@ names another run, its figures come from development runs of the schematic with 
   estimate at ff_hot (the degeneration resistors make 11% of it), so the degeneration stays at
   400k.
 - **R_XY C_XY is 0.12 of the closed loop's time constant, not 0.1.** At code 7 and tt the X/Y
-  pole of the extracted OTA lies at 724 kHz (ota_loops, block run of 06:44 UTC on commit 4c98774)
+  pole of the extracted OTA lies at 724 kHz (ota_loops, block run of 06:43 UTC on commit 4c98774)
   and the differential loop crosses at 83.7 kHz (loops, CI run): 220 ns against 1.9 us. The limit
   of 0.1 stood for the point at which the step began to overshoot on the earlier drawing; here the
   step overshoots at most 0.05% at every code and corner and 0.72% on the strongest case's six
