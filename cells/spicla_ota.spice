@@ -6,7 +6,7 @@ XMC1 a1 d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=2 ad=0.29 as=0.29 pd=3.16 
 XMD1 vdd c1 d1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ level shifter at IB2
 XIB1A c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ IB1 = 50 nA: twice bias XMP1; L = 8: low gm for its noise
 XIB2A d1 vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ IB2 = 50 nA: two of the four fingers of bias XMN1
-XCC1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF: FVF loop crossover about 1 MHz at half the current, 10 times the main one
+XCC1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF: FVF loop crossover 0.66 to 0.84 MHz at half the current, 8 to 13 times the main one
 
 * FVF SIDE 2 (gate at inn)
 XMB2 c2 inn sb2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -84,7 +84,7 @@ XMDP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218
 * both outputs up until either passes about 0.55 V; in operation one output is
 * always at vcm or above, so the pull-ups stay off.
 XSUP g vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 nA
-XSU1 g outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 nA near 0.55 V
+XSU1 g outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks XSUP's 5 nA near 0.57 V
 XSU2 g outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSUIP gb g vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSUIN gb g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
