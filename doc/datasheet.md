@@ -138,7 +138,7 @@ Supply current by block at tt (codes 0 and 7):
 
 | block | code 0 (uA) | code 7 (uA) | planned (uA) | from |
 |---|---|---|---|---|
-| OTA, quiescent in hold at mid-scale | 0.548 | 0.568 | 0.56 | ota_hold at tt, nominal devices, run of 06:44 UTC |
+| OTA, quiescent in hold at mid-scale | 0.548 | 0.568 | 0.56 | ota_hold at tt, nominal devices, run of 06:44 UTC on commit 4c98774 |
 | bias, 100 nA reference included | 0.151 | 0.151 | 0.18 | bias_mirror, macro sign-off |
 | clock generator at 20 kHz | 0.068 | 0.068 | 0.08 | clk_timing, macro sign-off |
 | switches, CMFB and the charge of the loads (the rest) | 0.101 | 0.099 | 0.08 | macro total less the above |
@@ -153,7 +153,7 @@ resistor bodies, M1A's and M3's drains) the X/Y pole lies at 724 kHz at code 7 a
 0 at tt (ota_loops), an effective C_XY of about 200 fF with R_XY = R / (1 - L). Its time constant
 R_XY C_XY (220 ns at code 7) is 0.12 of the closed loop's (1.9 us, from the crossover at 83.7 kHz),
 against 0.1 planned; it takes about 7 of the 8 deg that the loop's margin lacks of 90 (82.3 deg at
-code 7, tt), and the step does not overshoot (0.05%).
+code 7, tt), and the step overshoots by at most 0.05%.
 
 ## Timing of a conversion
 
