@@ -20,7 +20,7 @@ net.
 
 import math
 
-from primitives import MET1, MET2, MET3, VIA1, VIA2, Drawing, interleave, snap, units
+from primitives import MET1, MET3, Drawing, interleave, snap, units
 from rows import Dummy, Flipped, GateBus, Resistors, build, draw_row, main
 
 # nets of the other channels: the PMOS output sources P nearest the pins
@@ -240,8 +240,7 @@ class Layout:
         """met1 on track y from pins (met2 stubs up from their pads) to a trunk at x reach."""
         xs = [x for x, _ in pins] + [reach]
         for x, pin_y in pins:
-            draw.box(MET2, x - 0.13, pin_y - 0.16, x + 0.13, y + 0.16)
-            draw.via1(x, y)
+            draw.stub(x, pin_y, y)
         draw.box(MET1, min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
 
     @staticmethod
@@ -249,9 +248,7 @@ class Layout:
         """met3 at x over ys (and up to top), landing on the met1 at each (via1, met2 pad, via2)."""
         ys = sorted(set(ys))
         for y in ys:
-            draw.square(VIA1, x, y, 0.075)
-            draw.box(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-            draw.square(VIA2, x, y, 0.1)
+            draw.landing(x, y)
             draw.box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         draw.box(MET3, x - 0.17, ys[0] - 0.17, x + 0.17, max(ys[-1], top or ys[-1]) + 0.17)
 

@@ -87,6 +87,27 @@ class Drawing:
         self.square(VIA1, x, y, 0.075)
         self.box(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
+    def stub(self, x, pin_y, track):
+        """met2 from a pin's pad at pin_y up to its met1 track, via1 onto the track; returns the
+        stub's met2 box."""
+        box = (x - 0.13, pin_y - 0.16, x + 0.13, track + 0.16)
+        self.box(MET2, *box)
+        self.via1(x, track)
+        return box
+
+    def landing(self, x, y):
+        """A met3 spine's landing on the met1 track at y: via1, a met2 pad, via2; returns the pad."""
+        pad = landing_pad(x, y)
+        self.square(VIA1, x, y, 0.075)
+        self.box(MET2, *pad)
+        self.square(VIA2, x, y, 0.1)
+        return pad
+
+
+def landing_pad(x, y):
+    """The met2 pad of a spine's landing at (x, y), as (x0, y0, x1, y1)."""
+    return (x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+
 
 
 

@@ -16,8 +16,8 @@ import gdstk
 
 from primitives import (CAP_KEEPOUT, GRID, GROUP_GAP, MET1, MET2, MET2_LABEL, MET2_PIN, MET3, NSDM,
                         NWELL, PSDM, RES_HEAD, SPINE_PITCH, TAP_HALF, TAP_TO_DIFF, TAP_TO_RES,
-                        TRACK_PITCH, UNIT_GAP, VIA1, VIA2, Drawing, contact_length, diode, dummy_resistors,
-                        finger_height, finger_width, gate_bar, is_diode, mim, mos_finger, read_schematic,
+                        TRACK_PITCH, UNIT_GAP, Drawing, contact_length, diode, dummy_resistors,
+                        finger_height, finger_width, gate_bar, is_diode, landing_pad, mim, mos_finger, read_schematic,
                         resistor_array, snap, tap_strip)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -274,7 +274,7 @@ def place_spine(net, segments, pins, met2, met3, limit, target=None):
         x = snap(target + (step + 1) // 2 * GRID * (1 if step % 2 else -1))
         if not low - SPINE_REACH <= x <= min(high + SPINE_REACH, limit - 0.17):
             continue
-        pads = [(x - 0.14, y - 0.185, x + 0.14, y + 0.185) for y in ys]
+        pads = [landing_pad(x, y) for y in ys]
         line = (x - 0.17, ys[0] - 0.17, x + 0.17, ys[-1] + 0.17)
         if any(overlaps(pad, met2, 0.14) for pad in pads):
             continue
@@ -293,9 +293,7 @@ def route(draw, rows, ports, paired, keepout=()):
         spans = {}
         for x, y, net in row["pins"]:
             track = row["tracks"][net]
-            draw.box(MET2, x - 0.13, y - 0.16, x + 0.13, track + 0.16)
-            draw.via1(x, track)
-            stubs.append((x - 0.13, y - 0.16, x + 0.13, track + 0.16))
+            stubs.append(draw.stub(x, y, track))
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         for net, (low, high) in spans.items():
@@ -334,10 +332,7 @@ def route(draw, rows, ports, paired, keepout=()):
         for segment in segments[net]:
             segment[1], segment[2] = min(segment[1], x), max(segment[2], x)
         for y in ys:
-            draw.square(VIA1, x, y, 0.075)
-            draw.box(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-            draw.square(VIA2, x, y, 0.1)
-            met2.append((x - 0.14, y - 0.185, x + 0.14, y + 0.185))
+            met2.append(draw.landing(x, y))
         draw.box(MET3, x - 0.17, ys[0] - 0.17, x + 0.17, ys[-1] + 0.17)
         met3.append(((x - 0.17, ys[0] - 0.17, x + 0.17, ys[-1] + 0.17), 0.3))
     for items in segments.values():
