@@ -11,7 +11,6 @@ import sh_bench as sh  # noqa: E402
 from spicla import kit, loopgain, netlist  # noqa: E402
 
 LOAD = "5.5p"  # 5 pF bench load plus the CMFB sense capacitor
-IREF = "100n"  # nominal reference current into the bias block (the macro's iref pin)
 
 
 # The OTA's devices are found by their nets, so the same edits hold on the schematic and on the
@@ -52,7 +51,7 @@ Ccm{name} cm{name} 0 1p
 """
 
 
-def deck(header, cells, code, iref=IREF):
+def deck(header, cells, code, iref=sh.IREF):
     """The three OTA copies at one code, the bias block fed with iref."""
     text = header + cells + variants(cells) + f"""
 Vdd vdd 0 {{vdd}}
@@ -126,7 +125,7 @@ def corner_frequency(freq, response):
     return float(10 ** (f0 + (f1 - f0) * (m0 - target) / (m0 - m1)))
 
 
-def main(iref=IREF):
+def main(iref=sh.IREF):
     env = sh.environment()
     # the bias block is a fixture here: the command's netlist carries the OTA alone
     cells = env.leaves
