@@ -533,3 +533,11 @@ names another run, its figures come from development runs of the schematic with 
   step overshoots at most 0.05% at every code and corner and 0.72% on the strongest case's six
   seeds, so R1 = R2 stay at 780k, which the noise estimate (147.3 uV at ff_hot against 150) leaves
   no room to raise in any case.
+- **Finger lists written out by hand kept the old counts.** After the halving, layout/ota.py still
+  listed two M4A fingers and four M4B fingers a side and one finger for each IB2 sink, and
+  layout/bias.py one finger of the reference diode against its new four: LVS of the OTA failed
+  (XM4A1 drawn W = 1 against 0.5 in the schematic), and with the bias block drawn on the old list
+  the extracted macro drew 1.84 uA, IB1 at about 100 nA (supply and ota_loops, tt, run of about
+  05:20 UTC). The OTA's groups now come from each device's own finger count (units), and the
+  bias block's rows list the new counts, which LVS of signoff/spicla_sh.toml holds to the
+  schematic.
