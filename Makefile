@@ -17,7 +17,7 @@ BLOCK_BENCHES := ota_loops switch_ron clk_timing
 # device probes (@m): on the schematic, whose operating point a C-only extraction keeps
 PROBE_BENCHES := ota_window
 
-.PHONY: sim test pytest signoff pending venv layout layout-plot lef plots gmid sizing blocks strongest crossings schematic model noise datasheet clean
+.PHONY: sim test pytest signoff pending venv layout layout-plot lef plots gmid sizing blocks strongest crossings restarts schematic model noise datasheet clean
 
 # MAIN JOB: the whole S/H at one corner (nominal devices), ramp and step, held samples, figures and a plot
 sim: layout
@@ -121,6 +121,11 @@ strongest: layout
 # CROSSINGS: block benches and the function deck once where the corners' ranges cross (not in CI)
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# RESTARTS of the whole macro at every crossing of process, supply and temperature, codes 0, 3
+# and 7, 70 and 130 nA, another step bound and gmin; table in build/restarts/summary.txt
+restarts: layout
+	$(PYTHON) benches/restarts.py
 
 clean:
 	rm -rf build

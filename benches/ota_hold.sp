@@ -24,7 +24,7 @@ Rin cms inn 1k
 Xbias vdd 0 iref vbn vbp vbcm spicla_bias
 Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b spicla_clkgen
 Xsh vdd 0 inp inn sump sumn outp outn p1 p1b p1a p1ab p2 p2b spicla_sampler
-Xota vddo 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 spicla_ota
+Xota vddo 0 sumn sump outp outn vbn vbp cmfb vcm t0 t1 t2 spicla_ota
 Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b spicla_cmfb
 Clp outp 0 5p
 Cln outn 0 5p

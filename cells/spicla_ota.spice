@@ -1,4 +1,4 @@
-.subckt spicla_ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
+.subckt spicla_ota vdd vss inp inn outp outn vbn vbp cmfb vcm trim0 trim1 trim2
 
 * FVF SIDE 1 (gate at inp)
 XMB1 c1 inp sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ lvt, weak inversion at 5 nA/um: lower window edge
@@ -80,16 +80,23 @@ XMDP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218
 
 * START-UP
 * With both outputs low the inputs follow them below the window in reset, the FVFs
-* die, D rises and M6 holds the outputs low: a stable dead state. The detector pulls
-* both outputs up until either passes about 0.55 V; in operation one output is
-* always at vcm or above, so the pull-ups stay off.
-XSUP g vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 nA
-XSU1 g outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks XSUP's 5 nA near 0.57 V
-XSU2 g outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSUIP gb g vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSUIN gb g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSUP1 outp gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers M6 with D high
-XSUP2 outn gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* die, D rises and M6 holds the outputs low: a stable dead state. The detector compares
+* the outputs with vcm and fires while both lie below about vcm - 0.16 V, a level that
+* sits inside the input window at every supply. Firing, it pulls both outputs up through
+* followers and holds cmfb at vss, so that neither M6 nor M7 can hold them down. In
+* operation one output is always at vcm or above, so the detector stays off.
+XSUT1 sut vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, two in series: about 5 nA
+XSUT2 sus vbn sut vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSUR gb vcm sus vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ standard Vt against the lvt sense pair: about 0.1 V of the offset
+XSU1 sum outp sus vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSU2 sum outn sus vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSUM1 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSUM2 gb sum vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ twice XSUM1: the rest of the offset, nUT ln 4 with both outputs together
+XSUIP gbi gb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gbi high: firing
+XSUIN gbi gb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUF1 vdd gbi outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower: beats M6 with D high, slow enough for the comparator, never above vdd - VT
+XSUF2 vdd gbi outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUC cmfb gbi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ M7 off while firing; the CMFB then restores cmfb
 
 * TRIM INVERTERS (static pins)
 XTI0P t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

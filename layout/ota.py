@@ -1,10 +1,11 @@
 """Spicla OTA layout: draws cells/spicla_ota.spice device for device into build/layout/spicla_ota.gds.
 
 Rows from the bottom: the output load capacitors at the port spines; the IB2 sinks with the
-cascode bias, start-up detector and trim inverters; the FVF shunts, level shifters and M6 with
-M7 and the NMOS cascodes; the degeneration and LCMFB resistors with the FVF compensation MIMs;
-the input quad; the PMOS load M3; its PPFB segments M5; the PMOS outputs M4 in as many rows as
-they need; the IB1 sources with the PMOS cascodes and the start-up pull-ups.
+cascode bias, the start-up comparator's NMOS devices and clamp and the trim inverters; the FVF
+shunts, level shifters and M6 with M7, the NMOS cascodes and the start-up followers; the
+degeneration and LCMFB resistors with the FVF compensation MIMs; the input quad; the PMOS load M3;
+its PPFB segments M5; the PMOS outputs M4 in as many rows as they need; the IB1 sources with the
+PMOS cascodes and the start-up comparator's mirror and inverter.
 
 X (x1) and Y (x2) set the pole that bounds the positive feedback, so everything on them is
 drawn around one vertical axis, X's side left and Y's its mirror image right (fingers flipped,
@@ -152,14 +153,15 @@ def rows_of(devices):
         # plates come out side by side and outp and outn run alike to their spines
         ("loads", "passive", [Flipped("XCL1"), "XCL2"]),
         # each IB2 sink under its level shifter (side 2's on X's side), mirror images; the cascode
-        # bias, start-up detector and trim inverters between them
-        ("sinks", "n", [u("XIB2B"), ["XMBN"], ["XMDN"], ["XSU1", "XSU2", "XSUIN"],
+        # bias, the start-up comparator, its inverter's NMOS and the cmfb clamp, and the trim
+        # inverters between them
+        ("sinks", "n", [u("XIB2B"), ["XMBN"], ["XMDN"], ["XSUT1", "XSUT2"], ["XSUR", "XSU1", "XSU2"], ["XSUIN", "XSUC"],
                         ["XTI0N", "XTI1N", "XTI2N", "XDT0", "XDT1", "XDT2"]] + mirror([u("XIB2B")])),
         # each FVF's shunt, level shifter and M6 under the degeneration array that ends on its
         # node A (side 2's on X's side), mirror images; M7 and the NMOS cascodes interleaved between
-        # them, so that outp and outn leave alike
+        # them, then the start-up followers side by side, so that outp and outn leave alike
         ("fvf", "n", [u("XMC2"), ["XMD2"], u("XM62"), interleave(u("XM71"), u("XM72")),
-                      interleave(u("XMCN1"), u("XMCN2"))] + mirror([u("XMC2"), ["XMD2"], u("XM62")])),
+                      interleave(u("XMCN1"), u("XMCN2")), ["XSUF1", "XSUF2"]] + mirror([u("XMC2"), ["XMD2"], u("XM62")])),
         ("passive", "passive", passive_plan(devices)),
         ("quad", "n", on_axis(quad)),
         ("m3", "p", on_axis([GateBus([Dummy("XM31")] + u("XM31"), len(u("XM31")))])),
@@ -167,11 +169,11 @@ def rows_of(devices):
         *m4_rows(devices),
         # the PMOS cascodes on the axis, interleaved so that outp and outn leave them alike, between
         # the IB1 sources, each on the side of its FVF node C (M1B of Y's side is on X's side of
-        # the quad); the start-up detector and the trim inverters left of them; the output
-        # pull-ups right, beside the cascode bias
-        ("cascodes", "p", [["XSUP", "XSUIP"], ["XTI0P", "XTI1P", "XTI2P"], u("XIB1B"),
+        # the quad); the start-up comparator's mirror and inverter PMOS and the trim inverters
+        # left of them; the cascode bias right
+        ("cascodes", "p", [u("XSUM1") + u("XSUM2") + ["XSUIP"], ["XTI0P", "XTI1P", "XTI2P"], u("XIB1B"),
                            interleave(u("XMCP1"), u("XMCP2")), [Flipped(name) for name in u("XIB1A")],
-                           ["XSUP1", "XSUP2"], ["XMBP"], ["XMDP"]]),
+                           ["XMBP"], ["XMDP"]]),
     ]
 
 

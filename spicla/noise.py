@@ -419,7 +419,7 @@ def _blocks(sampler_outp, sampler_outn):
     return f"""Xbias vdd 0 iref vbn vbp vbcm spicla_bias
 Xclk vdd 0 clk p1 p1b p1a p1ab p2 p2b spicla_clkgen
 Xsh vdd 0 inp inn sump sumn {sampler_outp} {sampler_outn} p1 p1b p1a p1ab p2 p2b spicla_sampler
-Xota vdd 0 sumn sump outp outn vbn vbp cmfb t0 t1 t2 spicla_ota
+Xota vdd 0 sumn sump outp outn vbn vbp cmfb vcm t0 t1 t2 spicla_ota
 Xcm vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b spicla_cmfb
 Clp outp 0 5p
 Cln outn 0 5p

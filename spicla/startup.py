@@ -1,4 +1,4 @@
-"""Start-up of the sample-and-hold: clock cycles until its held samples stay valid."""
+"""Start-up of the sample-and-hold: clock cycles until its held samples are valid."""
 
 import math
 
@@ -7,15 +7,10 @@ import numpy as np
 from spicla.measure import _scalar
 
 
-def valid_after_cycles(samples, t_settled, period, cycles, tol):
-    """Clock cycles from t_settled until every later held sample lies within tol of its input.
-
-    Cycle k (1 to cycles) is the clock period from t_settled + (k - 1) period to
-    t_settled + k period, and its sample is the one taken in it. The answer is the
-    first cycle from which every sample is good, so a circuit whose first sample is
-    already good needs 1 cycle. A cycle without a sample counts as a bad one, and a
-    record whose last cycle has no good sample has no answer.
-    """
+def _graded(samples, t_settled, period, cycles, tol):
+    """Per cycle 1 to cycles: whether it has a sample, whether that sample lies within tol of its
+    input, and its error. Cycle k runs from t_settled + (k - 1) period to t_settled + k period,
+    and the record must reach a sample in the last cycle."""
     t_settled = _scalar(t_settled, "t_settled")
     period = _scalar(period, "period")
     tol = _scalar(tol, "tol")
@@ -29,6 +24,7 @@ def valid_after_cycles(samples, t_settled, period, cycles, tol):
 
     good = [False] * (cycles + 1)
     taken = [False] * (cycles + 1)
+    errors = [math.nan] * (cycles + 1)
     previous = -math.inf
     for sample in samples:
         t_sample = _scalar(sample.t_sample, "t_sample")
@@ -47,14 +43,37 @@ def valid_after_cycles(samples, t_settled, period, cycles, tol):
             raise ValueError(f"two samples in cycle {cycle}, at {t_sample:.6g} s")
         taken[cycle] = True
         good[cycle] = abs(error) <= tol
-        last_error = error
+        errors[cycle] = error
 
     if not taken[cycles]:
         raise ValueError(f"no sample in the last cycle ({cycles})")
+    return good, errors
+
+
+def valid_after_cycles(samples, t_settled, period, cycles, tol):
+    """Clock cycles from t_settled until every later held sample lies within tol of its input.
+
+    The answer is the first cycle from which every sample is good, so a circuit whose first
+    sample is already good needs 1 cycle. A cycle without a sample counts as a bad one, and a
+    record whose last cycle has no good sample has no answer.
+    """
+    good, errors = _graded(samples, t_settled, period, cycles, tol)
     if not good[cycles]:
-        raise ValueError(f"the sample of the last cycle ({cycles}) is off by {last_error:+.4g} V, "
+        raise ValueError(f"the sample of the last cycle ({cycles}) is off by {errors[cycles]:+.4g} V, "
                          f"more than {tol:g} V")
     first = cycles
     while first > 1 and good[first - 1]:
         first -= 1
     return first
+
+
+def first_valid_run(samples, t_start, period, cycles, tol, run=3):
+    """The first cycle after t_start that begins run consecutive good samples, or None where the
+    record of cycles holds no such run. Cycles are counted as in valid_after_cycles."""
+    if isinstance(run, (bool, np.bool_)) or not isinstance(run, (int, np.integer)) or run < 1:
+        raise ValueError(f"run must be a positive whole number, got {run!r}")
+    good, _ = _graded(samples, t_start, period, cycles, tol)
+    for first in range(1, cycles - run + 2):
+        if all(good[first:first + run]):
+            return first
+    return None

@@ -12,7 +12,7 @@ spec.loader.exec_module(plot_function)
 
 CELLS = """* The cells of bench function
 * spicla_ota{note}
-.subckt spicla_ota vdd vss inp inn outp outn vbn vbp cmfb trim0 trim1 trim2
+.subckt spicla_ota vdd vss inp inn outp outn vbn vbp cmfb vcm trim0 trim1 trim2
 .ends
 * spicla_bias
 .subckt spicla_bias vdd vss iref vbn vbp vbcm

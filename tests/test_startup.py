@@ -3,7 +3,7 @@ import math
 import pytest
 
 from spicla.shrecord import Sample
-from spicla.startup import valid_after_cycles
+from spicla.startup import first_valid_run, valid_after_cycles
 
 PERIOD = 50e-6
 SETTLED = 100e-6
@@ -129,3 +129,64 @@ def test_bad_arguments_raise(arguments):
     settings = dict(t_settled=SETTLED, period=PERIOD, cycles=10, tol=TOL) | arguments
     with pytest.raises(ValueError):
         valid_after_cycles(record([0.001] * 10), **settings)
+
+
+# FIRST RUN OF VALID HOLDS (restart)
+
+def first_run(samples, cycles=10, tol=TOL, run=3):
+    return first_valid_run(samples, SETTLED, PERIOD, cycles, tol, run)
+
+
+def test_run_from_the_first_cycle():
+    assert first_run(record([0.001] * 10)) == 1
+
+
+def test_run_after_bad_cycles():
+    assert first_run(record([0.3, 0.2, 0.05] + [0.001] * 7)) == 4
+
+
+def test_short_run_does_not_count():
+    assert first_run(record([0.3, 0.001, 0.001, 0.02] + [0.001] * 6)) == 5
+
+
+def test_run_may_end_in_the_last_cycle():
+    assert first_run(record([0.1] * 7 + [0.001] * 3)) == 8
+
+
+def test_later_bad_sample_keeps_an_earlier_run():
+    assert first_run(record([0.1, 0.001, 0.001, 0.001, 0.1] + [0.001] * 5)) == 2
+
+
+@pytest.mark.parametrize("error, first", [(+0.009, 1), (-0.009, 1), (+0.010, 4), (-0.010, 4)])
+def test_run_error_of_either_sign(error, first):
+    assert first_run(record([0.001, 0.001, error] + [0.001] * 7)) == first
+
+
+def test_missing_sample_breaks_a_run():
+    assert first_run(record([0.001, None] + [0.001] * 8)) == 3
+
+
+def test_no_run_in_the_record():
+    assert first_run(record([0.001, 0.001, 0.1] * 3 + [0.001])) is None
+
+
+def test_run_of_one():
+    assert first_run(record([0.1, 0.001] + [0.1] * 8), run=1) == 2
+
+
+def test_run_record_cut_short_raises():
+    with pytest.raises(ValueError, match="no sample in the last cycle"):
+        first_run(record([0.001] * 10), cycles=12)
+
+
+@pytest.mark.parametrize("run", [0, -1, 2.0, True, None])
+def test_bad_run_raises(run):
+    with pytest.raises(ValueError):
+        first_run(record([0.001] * 10), run=run)
+
+
+def test_garbled_sample_in_a_run_raises():
+    samples = record([0.001] * 10)
+    samples[2] = Sample(samples[2].t_sample, math.nan, 0.0, 0.0, 0.3)
+    with pytest.raises(ValueError):
+        first_run(samples)

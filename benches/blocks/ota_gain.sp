@@ -8,7 +8,7 @@ Xb vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {vdd/2}
 
 * CODE 0
-X0 vdd 0 ip0 in0 op0 on0 vbn vbp cm0 0 0 0 spicla_ota
+X0 vdd 0 ip0 in0 op0 on0 vbn vbp cm0 vcm 0 0 0 spicla_ota
 Clp0 op0 0 5p
 Cln0 on0 0 5p
 * DC servo: unity feedback below 1 mHz, no load on the outputs; gain read at the OTA's pins
@@ -22,13 +22,14 @@ Eip0 dp0 0 lp0 0 1
 Ein0 dn0 0 ln0 0 1
 Vip0 ip0 dp0 dc 0 ac 0.5
 Vin0 in0 dn0 dc 0 ac -0.5
-* CM stand-in for the switched-capacitor CMFB: DC only
+* CM stand-in for the switched-capacitor CMFB: DC only. 1 GOhm holds cmfb against the
+* simulator's gmin across the start-up clamp's drain (0.6 mV), as the CMFB does each phase.
 Ecm0 cr0 0 vol='(V(op0)+V(on0))/2 - V(vcm) + V(vbcm)'
-Rcm0 cr0 cm0 1e12
+Rcm0 cr0 cm0 1e9
 Ccm0 cm0 0 1p
 
 * CODE 7
-X7 vdd 0 ip7 in7 op7 on7 vbn vbp cm7 vdd vdd vdd spicla_ota
+X7 vdd 0 ip7 in7 op7 on7 vbn vbp cm7 vcm vdd vdd vdd spicla_ota
 Clp7 op7 0 5p
 Cln7 on7 0 5p
 Ebp7 bp7 0 on7 0 1
@@ -42,7 +43,7 @@ Ein7 dn7 0 ln7 0 1
 Vip7 ip7 dp7 dc 0 ac 0.5
 Vin7 in7 dn7 dc 0 ac -0.5
 Ecm7 cr7 0 vol='(V(op7)+V(on7))/2 - V(vcm) + V(vbcm)'
-Rcm7 cr7 cm7 1e12
+Rcm7 cr7 cm7 1e9
 Ccm7 cm7 0 1p
 
 .control

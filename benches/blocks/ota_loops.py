@@ -42,11 +42,12 @@ def instance(name, cell, extra_ports="", drive=0.5):
     return f"""
 Vp{name} ip{name} vcm dc 0 ac {drive}
 Vn{name} in{name} vcm dc 0 ac {-drive}
-Xo{name} vdd 0 ip{name} in{name} op{name} on{name} vbn vbp cm{name} t0 t1 t2 {extra_ports} {cell}
+Xo{name} vdd 0 ip{name} in{name} op{name} on{name} vbn vbp cm{name} vcm t0 t1 t2 {extra_ports} {cell}
 Clp{name} op{name} 0 {LOAD}
 Cln{name} on{name} 0 {LOAD}
+* CM stand-in for the switched-capacitor CMFB, DC only: 1 GOhm holds cmfb against gmin
 Ecm{name} cr{name} 0 vol='(V(op{name})+V(on{name}))/2 - V(vcm) + V(vbcm)'
-Rcm{name} cr{name} cm{name} 1e12
+Rcm{name} cr{name} cm{name} 1e9
 Ccm{name} cm{name} 0 1p
 """
 

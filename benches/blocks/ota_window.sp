@@ -4,12 +4,13 @@ Iref vdd iref 100n
 Xb vdd 0 iref vbn vbp vbcm spicla_bias
 Vcm vcm 0 {vdd/2}
 Vdm in vcm dc 0
-Xo vdd 0 in in outp outn vbn vbp cmfb vdd vdd vdd spicla_ota
+Xo vdd 0 in in outp outn vbn vbp cmfb vcm vdd vdd vdd spicla_ota
 Clp outp 0 5.5p
 Cln outn 0 5.5p
-* CM stand-in for the switched-capacitor CMFB: DC only, bench fixture
+* CM stand-in for the switched-capacitor CMFB: DC only, bench fixture. 1 GOhm holds cmfb
+* against the simulator's gmin across the start-up clamp's drain, as the CMFB does each phase.
 Ecm cmr 0 vol='(V(outp)+V(outn))/2 - V(vcm) + V(vbcm)'
-Rcm cmr cmfb 1e12
+Rcm cmr cmfb 1e9
 Ccm cmfb 0 1p
 .control
 save all @m.xo.xmb1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xo.xmb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -541,3 +541,60 @@ names another run, its figures come from development runs of the schematic with 
   05:20 UTC). The OTA's groups now come from each device's own finger count (units), and the
   bias block's rows list the new counts, which LVS of signoff/spicla_sh.toml holds to the
   schematic.
+
+## Restarts
+
+Figures in this part are from the restart bench (benches/restart.py) on the whole macro's flat
+extraction, code 0, the input alternating -0.4 and +0.4 V, unless an entry says otherwise.
+
+- **The untrimmed macro stayed dead after a long clock stop at 1.98 V.** From the hold's DC
+  operating point (supply up, clk held low) at tt, 1.98 V, 27 C, the first of three valid holds
+  came in period 5 with a 500 ns step bound, 10 with 100 ns and 11 with gmin at 1e-14; from both
+  outputs and summing nodes at vss in period 5, 4 and 13 (runs of 18:49 to 19:02 UTC). At ss,
+  1.98 V, 70 C, high res and cap, with the leaves' schematics, neither start gave one within 30
+  periods (run of 18:57 UTC). The detector released at a fixed level near 0.5 V, so it held the
+  outputs there, 0.5 V below vcm: the OTA came alive in the sample phase, but each hold start
+  flipped that common-mode error onto the summing nodes, below the input window, the FVFs died
+  and M6 pulled the outputs down again, while the switched-capacitor CMFB, whose sense capacitors
+  held the wrong charge, took several periods to bring cmfb back. At 1.62 V the band between the
+  release level and vcm is 0.18 V narrower, and still neither start gave three valid holds within
+  4 periods at 1.62 V on typical devices, at ss_hot, or on fast devices at 70 C (run of 20:08 UTC).
+  The detector now compares the outputs with vcm (a new OTA pin): an lvt sense pair against a
+  standard-Vt reference and a 1:2 mirror release it at vcm - 0.14 to 0.18 V, inside the window at
+  every supply (startup_trip, 19:33 UTC: 0.647 V at fs_cold to 0.815 V at ff_hot). While it fires,
+  an inverter drives two NMOS followers onto the outputs and holds cmfb at vss, so that neither
+  M6 nor M7 can keep the outputs down. Both starts now give a valid first hold at every corner and
+  at 1.62 and 1.98 V (runs of 19:27 UTC).
+- **A comparator that drove the pull-ups directly regulated the outputs at its trip.** With the
+  comparator's output on the old PMOS pull-ups, the outputs rang about the release level in the
+  first sample phase and M7, still held on by the high cmfb, spoiled the first hold: periods 2
+  and 3 at tt, 1.98 V (runs of 19:02 UTC). The cmfb clamp needs a logic-level signal, hence the
+  inverter.
+- **Pull-ups at 50 uA overshot to the supply.** From outputs at vss the PMOS pull-ups (0.42/0.5,
+  fully on) lifted the outputs past the release level in under 1 us, while the comparator's output,
+  35 fF of wiring charged by its 5 nA tail, needed about 7 us to turn them off: the outputs reached
+  1.45 V, the clamp had charged the sense capacitors to that level, and the common mode stayed
+  0.86 V above vcm through the first hold (period 3 at tt, 1.98 V and at ff_hot, runs of 19:17
+  UTC). Raising the tail to about 100 nA while firing made the detector bistable, and ngspice's
+  operating point no longer converged. NMOS followers of 0.42/4 on the inverter's output pull up
+  slowly enough for the 5 nA comparator and never above vdd - VT.
+- **Without the clamp the followers balance M7.** With the followers alone, the detector held the
+  outputs at its trip until the CMFB had drained cmfb: periods 1 to 3 from the hold's operating
+  point and from vss, 3 to 4 from clk held high with cmfb at vdd, at the four corners and at 1.62
+  and 1.98 V (run of 20:41 UTC), against 1 with the clamp but for fast devices at 1.62 V and 70 C,
+  which take 3 (run of 20:37 UTC). The clamp stays.
+- **The operating point with clk held high did not converge at ff_hot.** There the operating
+  point hangs on cmfb alone, whose only DC paths are junctions and gmin, and ngspice's gmin and
+  source stepping failed at ff_hot with and without the clamp. The bench starts that case from
+  both rails instead (cmfb at vss, outputs resting high; cmfb at vdd, outputs resting low). From
+  cmfb at vss only the CMFB brings the outputs back, a third of the error each phase: the first
+  valid hold comes in period 3, or 4 at ff_hot (run of 20:37 UTC), which sets the rows' limit of 5
+  periods.
+- **The OTA's own gain row read 49.5 dB.** The OTA-alone benches (ota_gain, ota_window, ota_loops)
+  held cmfb through 1 TOhm from their common-mode stand-in, and gmin across the clamp's drain
+  pulled it 0.6 V off: the output common mode sat 0.63 V above vcm. The stand-ins are now 1 GOhm,
+  as in the loops bench (out_cm_err_mv 5.9 and 13.7 mV at tt, 67.0 to 70.2 dB over the corners,
+  run of 19:43 UTC).
+- **The outputs 3.4% apart.** The followers first sat at the two ends of the FVF row, so outn's
+  track crossed the whole row: outp and outn drew 3.4% apart against 1% (wiring, macro sign-off of
+  20:22 UTC). They now sit side by side at the row's middle: 0.35%.
