@@ -17,6 +17,7 @@ TRIM_INPUTS = (-0.4, 0.4)
 RAMP = [round(-FS + k * 2 * FS / 15, 6) for k in range(16)]
 REVERSALS = [-FS, FS, -FS]  # consecutive full-scale reversals after the ramp ends at +FS
 WARMUP = 4
+SAR_START_US = 11  # the datasheet's start of a conversion after the input is sampled
 SETTLE_TOL = 1e-3  # 0.1% of the 1.0 V differential full scale
 SH_CELLS = ("spicla_sh",)  # the top's wiring, over the leaves that signoff gives
 TRIM_VDD, TRIM_TEMP = 1.8, 27
@@ -131,6 +132,11 @@ class Record:
         swing of X and Y that M4 answers."""
         keep = (self.t >= sample.t_hold) & (self.t <= sample.t_end)
         return float(abs(self.lcmfb[keep]).max())
+
+    def out_cm_extreme(self, times):
+        """The output common mode less vcm at each of times, the one furthest from 0 (V)."""
+        values = shrecord.values_at(self.t, self.out_cm, times)
+        return float(values[abs(values).argmax()])
 
     def judged(self, levels):
         got = self.samples[WARMUP:]

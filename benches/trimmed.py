@@ -5,7 +5,7 @@ import math
 import sh_bench as sh
 from sh_bench import FS, RAMP, REVERSALS, TRIM_INPUTS, WARMUP
 
-from spicla import measure
+from spicla import measure, shrecord
 
 
 def main():
@@ -60,6 +60,12 @@ def main():
     print(f"x_swing_v = {max(record.lcmfb_swing(s) for s in steps):.4g}")
     # the OTA input window must cover these (full-scale reversals included)
     print(f"summing_excursion_v = {record.summing_excursion(judged[0].t_sample - sh.PERIOD_US * 1e-6):.4g}")
+    # the output common mode over the ramp and the steps: at the end of each hold, and when the
+    # SAR may start, SAR_START_US after the input is sampled
+    ends = [s.t_end - shrecord.GUARD_S for s in judged]
+    starts = [s.t_sample + sh.SAR_START_US * 1e-6 for s in judged]
+    print(f"out_cm_hold_end_mv = {record.out_cm_extreme(ends) * 1e3:.4g}")
+    print(f"out_cm_sar_start_mv = {record.out_cm_extreme(starts) * 1e3:.4g}")
     print(f"held_error_mv = "
           f"{measure.held_error_mv([s.vin for s in judged], [s.held for s in judged]):.4g}")
 
