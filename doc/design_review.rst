@@ -4,10 +4,15 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings R1 to R9), and a second reading of
 the plan added two cases (C1, C2). The review of the first whole S/H added M2-1 to M2-6, the
 review of the drawn macro L1 to L6, a review of the model, the noise estimate and the trim M4-1 to
-M4-5, a review of the drawn macro as an integrator and a mask shop read it M5-1 to M5-6, and a
-review of the revision at half the power P6-1 to P6-5 (the plan's review of that revision). Each
-line names the bench or test that covers the finding and its latest result, and every figure names
-its netlist. The runs are:
+M4-5, a review of the drawn macro as an integrator and a mask shop read it M5-1 to M5-6, a
+review of the revision at half the power P6-1 to P6-5 (the plan's review of that revision), and
+a review of the half-power macro P6-6 and P6-7. Each line names the bench or test that covers
+the finding and its latest result, and every figure names its netlist. The runs are:
+
+- "Restart run": ``.ci/run`` in a clean clone with an empty HOME, started 2026-12-25 22:09 UTC,
+  commit f84421d, with the start-up detector that compares the outputs with vcm. signoff/spicla.toml
+  and signoff/spicla_sh.toml give SIGNOFF PASS, signoff/ota.toml SIGNOFF OPEN on ota_gain_rise.
+  Lines P6-6, P6-7 and M2-6 and the start-up mismatch row give its figures.
 
 - "Revision run": ``.ci/run`` in a fresh clone with an empty HOME, started 2026-12-25 06:18 UTC,
   commit 4c98774, on the revision at half the current (IB1 = IB2 = 50 nA, R1 = R2 = 780k, the
@@ -148,11 +153,11 @@ its netlist. The runs are:
      - Sign-off run; table "Mismatch rows" below.
      - Sign-off run: supply 1.63 uA at worst (limit 3.0); held error 0.21 mV (9.5); hold common mode -22 mV (+/-30); OTA current 1.13 uA (2.4).
    * - M2-6
-     - The start-up detector's single-device trip spreads to 0.57 V (fs, cold), above the lowest output in operation (0.56 V at fs, 1.62 V, 0 C).
+     - The start-up detector's single-device trip lies above the lowest output in operation (vdd/2 - 0.25 V at full scale).
      - medium
-     - No change: the detector fires only while both outputs are low, and with outp + outn fixed its sense current is least at zero differential, so its worst point in operation is both outputs at the lowest common mode. Own row startup_release_mismatch (10 seeds, fs_cold) holds that margin to 50 mV.
-     - benches/startup_trip.sp (single-device trips and the release level of both together, one OTA); own corner fs_cold.
-     - Sign-off run: release margin 205 mV at worst (OTA-only run 201 mV, schematic run 195 mV); a single device alone trips 37 to 59 mV above the lowest output, which is why the margin is taken on both together. Start-up row: 1 cycle at every corner, fs_cold included.
+     - No change: the detector fires only while both outputs are low, so its worst point in operation is both outputs at the lowest common mode. Own row startup_release_mismatch (10 seeds, ss_hot, the corner of least margin) holds that margin to 50 mV.
+     - benches/startup_trip.sp (single-device trips and the release level of both together, one OTA).
+     - Restart run: release margin 96.5 mV at worst over the seeds; nominal 122 to 145 mV over the corners, a single device alone trips about 25 mV above the pair (run of 21:04 UTC). Start-up row: 1 cycle at every corner.
    * - L1
      - The hard macro was not drawn: only the OTA had a layout, the other blocks were schematics with estimated wire loads, and no LEF existed for placement.
      - high
@@ -286,6 +291,18 @@ its netlist. The runs are:
      - R held at 780k by the strongest case; the degeneration at 400k (not scaled with R: the noise estimate would rise about 7% at ff_hot), the swing printed.
      - step_overshoot_codes, step_overshoot_trimmed, step_overshoot_mismatch; trimmed prints x_swing_v.
      - Revision run: step overshoot at most 0.05% at every code and corner, 0.72% on the six seeds of the strongest case; the swing across R1 and R2 on the full-scale steps is 0.27 to 0.43 V (ff_hot to ss_cold), against about 0.2 V planned (doc/design-notes.md, 'Half the power').
+   * - P6-6
+     - After a long clock stop at 1.98 V, code 0, no hold was valid for many periods.
+     - high
+     - Detector against vcm; followers; cmfb clamp.
+     - restart rows, signoff/spicla_sh.toml.
+     - Restart run: valid from period 1 from the hold's point, at most 4.
+   * - P6-7
+     - Datasheet claims on common mode, timing, iref and per-code gain error exceeded the runs.
+     - medium
+     - Claims narrowed; per-code gain error withdrawn.
+     - Datasheet.
+     - Restart run figures in doc/datasheet.md.
 
 Mismatch rows
 -------------
@@ -324,9 +341,9 @@ worst sample (OTA schematic, other blocks with estimated wire loads) is in brack
      - OTA quiescent current in hold at mid-scale, codes 7 and 0; the bound is the 3.0 uA supply row less the bias (0.35 uA) and clock generator (0.25 uA) budgets.
      - Peak class AB current in a step; the sample phase; other corners.
    * - ``startup_release_mismatch``
-     - startup_trip.release_margin_mv >= 50 mV; 205 mV (195)
-     - 10, fs_cold
-     - Start-up detector (XSU1, XSU2 against XSUP, inverter, pull-ups): lowest output common mode in operation (vdd/2 - 30 mV) less the level at which both outputs together release the pull-ups, the detector's worst point in operation.
+     - startup_trip.release_margin_mv >= 50 mV; 96.5 mV (restart run)
+     - 10, ss_hot
+     - Start-up detector (lvt sense pair XSU1, XSU2 against XSUR at vcm, inverter, followers, cmfb clamp): lowest output common mode in operation (vdd/2 - 30 mV) less the level at which both outputs together release it, the detector's worst point in operation.
      - The start-up transient itself (the locked startup row, every corner); the release level at sf hot, where start-up is hardest (the startup row passes there at 1.62 and 1.98 V, run once).
    * - ``ppfb_loop_gain_mismatch``, ``pm_differential_mismatch``, ``step_overshoot_mismatch``
      - L <= 0.8 at mean + 3 sigma: 0.379 (largest seed 0.358); margin >= 60 deg: 69.2 deg; overshoot <= 5%: 1.98% (loops at ff_hot, `signoff sim`, 2026-12-25 04:47 UTC; at ss_cold before: 0.23, 79.1 deg, 0.08%)

@@ -50,42 +50,45 @@ signoff/spicla_sh.toml, whose rows simulate the flat extraction of the whole mac
 come from the real-number model (model/spicla_sh.sv) with parameters fitted at each corner from
 block runs of that S/H, and the noise row is an estimate from .noise, because ngspice has no
 periodic noise analysis. The four specification corners are joined by an own corner, fs_cold (fs,
-1.62 V, 0 C, high res and cap), where the start-up detector's release level is highest.
+1.62 V, 0 C, high res and cap), a skew of the process that they miss.
 
-The OTA and the bias now run at half their first currents (IB1 = IB2 = 50 nA), and the OTA draws
-its load nodes X, Y and Z by its own routes. In the CI run of 2026-12-25 (`.ci/run` in a fresh
-clone with an empty HOME, started 06:18 UTC, commit 4c98774; `make test` 23 min 38 s on 8 cores,
-166 CPU minutes) signoff/spicla.toml and signoff/spicla_sh.toml give SIGNOFF PASS and
-signoff/ota.toml gives SIGNOFF OPEN on its one open row. Every binding row is met at every
-corner, and the stretch row on noise too (124 to 147 uV rms, limit 150). The macro draws 0.868
-and 0.886 uA at codes 0 and 7 (1.52 uA before), and the hold step settles in 10.3 us at worst
-(ss_hot). The model's SNDR is 67.5 to 69.1 dB (limit 48) and its held outputs agree with the
-transistors' within 0.11 mV. Open (signoff/pending): the OTA's gain rises 1.85 dB from code 0 to
-code 7 at tt against an own row of 3 dB, bounded by the phase margin of the strongest case and by
-the noise (three attempts in doc/design-notes.md); the trim's range (0.011 to 0.014% over the
-codes); the summing nodes inside the sampler, still routed by the shared row module; and the
-antenna rule, which signoff does not check and an own bench holds.
+The OTA and the bias run at half their first currents (IB1 = IB2 = 50 nA), and the OTA draws
+its load nodes X, Y and Z by its own routes. Its start-up detector compares the outputs with vcm,
+so that the macro leaves its dead state within a period after a clock stop of any length at
+every supply (doc/datasheet.md, Start-up and restarts). In the CI run of 2026-12-25 (`.ci/run` in
+a clean clone with an empty HOME, started 22:09 UTC, commit f84421d; `make test` 2,579 s, 43 min,
+on 8 cores, over the 30 minutes CI aims at) signoff/spicla.toml and signoff/spicla_sh.toml give
+SIGNOFF PASS and signoff/ota.toml gives SIGNOFF OPEN on its one open row. Every binding row is
+met at every corner, and the stretch row on noise too (124 to 147 uV rms, limit 150). The macro
+draws 0.858 and 0.876 uA at codes 0 and 7 (1.52 uA before the revision), and the hold step
+settles in 10.2 us at worst (ss_hot). The model's SNDR is 67.5 to 69.1 dB (limit 48) and its held
+outputs agree with the transistors' within 0.12 mV. Open (signoff/pending): the OTA's gain rises
+1.85 dB from code 0 to code 7 at tt against an own row of 3 dB, bounded by the phase margin of the
+strongest case and by the noise (three attempts in doc/design-notes.md); the trim's range (0.011
+to 0.014% over the codes); the summing nodes inside the sampler, still routed by the shared row
+module; and the antenna rule, which signoff does not check and an own bench holds.
 
 Own rows, same run (every leaf extracted; the macro rows on the whole macro's extraction):
 
 | own row | limit | corner | worst |
 |---|---|---|---|
-| supply current, whole macro, codes 0 and 7 (uA) | <= 0.9 | tt | 0.886 |
-| hold step settling to 0.1% of FS (us) | <= 12 | all five | 10.25 (ss_hot) |
+| supply current, whole macro, codes 0 and 7 (uA) | <= 0.9 | tt | 0.876 |
+| hold step settling to 0.1% of FS (us) | <= 12 | all five | 10.23 (ss_hot) |
 | differential phase margin, every code (deg) | >= 65 | all five | 81.0 (fs_cold) |
-| differential phase margin, strongest case, every code (deg) | >= 65 | ff, high res, 130 nA, 1.98 V, 0 C | 72.6 |
-| PPFB loop gain L at code 7, 6 seeds, mean + 3 sigma | <= 0.8 | strongest case | 0.55 |
-| differential phase margin at code 7, 6 seeds (deg) | >= 60 | strongest case | 71.7 |
-| step overshoot at each code / at code 7 on 6 seeds (%) | <= 5 | all five / strongest case | 0.05 / 0.72 |
+| differential phase margin, strongest case, every code (deg) | >= 65 | ff, high res, 130 nA, 1.98 V, 0 C | 72.5 |
+| PPFB loop gain L at code 7, 6 seeds, mean + 3 sigma | <= 0.8 | strongest case | 0.52 |
+| differential phase margin at code 7, 6 seeds (deg) | >= 60 | strongest case | 70.3 |
+| step overshoot at each code / at code 7 on 6 seeds (%) | <= 5 | all five / strongest case | 0.05 / 1.03 |
 | gain error after trim (%) | within 0.1 | all five | -0.025 (ss_hot) |
 | held error after trim (mV) | <= 2 | all five | 0.20 (ss_hot) |
-| output common mode in hold, codes 0 and 7, 10 seeds (mV from vcm) | within +/-30 | ss_cold | -21.8 |
-| start-up detector release margin, 10 seeds (mV) | >= 50 | fs_cold | 230 |
-| model against transistors 6 us after clk falls (mV) | <= 1 | ff_hot | 0.69 |
-| wiring on X and on Y (fF); X against Y (%); X to Y (fF) | <= 40; <= 3; <= 5 | macro | 38.4; 1.50; 2.31 |
+| output common mode in hold, codes 0 and 7, 10 seeds (mV from vcm) | within +/-30 | ss_cold | -23.6 |
+| start-up detector release margin, 10 seeds (mV) | >= 50 | ss_hot | 96.5 |
+| restart to the first of three valid holds, four starts, code 0, whole macro (periods) | <= 5 | all four, and at 1.62 and 1.98 V | 4 (ff_hot) |
+| model against transistors 6 us after clk falls (mV) | <= 1 | ff_hot | 0.70 |
+| wiring on X and on Y (fF); X against Y (%); X to Y (fF) | <= 40; <= 3; <= 5 | macro | 38.4; 0.74; 2.31 |
 | OTA gain, code 7 less code 0 (dB), signoff/ota.toml | >= 3 | tt | 1.85 (open) |
 
-The drawn macro measures 182.9 x 474.6 um within its LEF outline, the OTA 148.5 x 170.2 um (its
+The drawn macro measures 183.5 x 478.7 um within its LEF outline, the OTA 149.1 x 174.4 um (its
 2.45 pF output capacitors in a row of their own). Its supplies are two met4 rings (VDD outside,
 VSS inside) that a standard power grid's met5 straps reach from any side, its signal pins sit on
 met3 tracks at the right edge, and the LEF gives each pin its gate and diffusion area.
@@ -121,7 +124,9 @@ regenerates the gm/ID tables and prints the sizing sheets, `make blocks` runs th
 crossings` runs them with the function bench where the ranges cross and the corners do not reach,
 `make strongest` sweeps the PPFB loop gain and the S/H margins at code 7 over supply and
 temperature with ff devices, high res and cap and 130 nA into iref, the case that the loops bench
-runs its mismatch rows in (spicla/strongest.py),
+runs its mismatch rows in (spicla/strongest.py), `make restarts` runs the restart bench on the
+whole macro at every crossing of process, supply and temperature, at codes 0, 3 and 7, at 70 and
+130 nA and with another step bound and gmin (build/restarts/summary.txt),
 `make schematic` runs the S/H rows on the leaves' schematics for comparison, `make model` and `make
 noise` run the model bench and the noise estimate at one corner (CORNER=tt by default), and `make
 datasheet` regenerates the datasheet's results table and plots from the last sign-off run.
@@ -137,7 +142,7 @@ against the layout) and plants the faults listed in each configuration. There ar
 |---|---|---|
 | signoff/spicla.toml | models | the specification's rows on the whole S/H, each leaf extracted from its layout, the top level's wiring from its schematic; the real-number model |
 | signoff/ota.toml | analog | the drawn OTA alone: DRC, LVS, extraction, open-loop gain |
-| signoff/spicla_sh.toml | analog | the drawn macro: DRC, LVS and extraction of the five leaves and the top, the LEF, rows on the whole macro's flat extraction and on each leaf, antennas (Magic) and the macro in the stock OpenROAD flow |
+| signoff/spicla_sh.toml | analog | the drawn macro: DRC, LVS and extraction of the five leaves and the top, the LEF, rows on the whole macro's flat extraction (restarts after a clock stop among them) and on each leaf, antennas (Magic) and the macro in the stock OpenROAD flow |
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (signoff/pending), which `make test` prints.

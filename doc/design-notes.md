@@ -563,8 +563,9 @@ extraction, code 0, the input alternating -0.4 and +0.4 V, unless an entry says 
   standard-Vt reference and a 1:2 mirror release it at vcm - 0.14 to 0.18 V, inside the window at
   every supply (startup_trip, 19:33 UTC: 0.647 V at fs_cold to 0.815 V at ff_hot). While it fires,
   an inverter drives two NMOS followers onto the outputs and holds cmfb at vss, so that neither
-  M6 nor M7 can keep the outputs down. Both starts now give a valid first hold at every corner and
-  at 1.62 and 1.98 V (runs of 19:27 UTC).
+  M6 nor M7 can keep the outputs down. From the hold's operating point the first hold is now
+  valid at every corner and at 1.62 and 1.98 V, and from vss too but for fast devices at 1.62 V
+  and 70 C (period 3); CI run started 2026-12-25 22:09 UTC, commit f84421d.
 - **A comparator that drove the pull-ups directly regulated the outputs at its trip.** With the
   comparator's output on the old PMOS pull-ups, the outputs rang about the release level in the
   first sample phase and M7, still held on by the high cmfb, spoiled the first hold: periods 2
@@ -598,3 +599,7 @@ extraction, code 0, the input alternating -0.4 and +0.4 V, unless an entry says 
 - **The outputs 3.4% apart.** The followers first sat at the two ends of the FVF row, so outn's
   track crossed the whole row: outp and outn drew 3.4% apart against 1% (wiring, macro sign-off of
   20:22 UTC). They now sit side by side at the row's middle: 0.35%.
+- **CI at 43 minutes.** With the restart rows (four starts of seven periods at nine points of
+  signoff/spicla_sh.toml) `make test` took 2,579 s in the CI run started 2026-12-25 22:09 UTC,
+  against 1,418 s before, over the 30 minutes CI aims at; signoff/spicla.toml, which runs beside
+  the macro's configuration, took 2,348 s for its rows. Not yet shortened.
