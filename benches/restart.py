@@ -1,7 +1,6 @@
 """Restarts of the whole S/H with the supply up: clock cycles to the first run of valid holds."""
 
 import argparse
-import os
 import re
 
 import sh_bench as sh
@@ -18,7 +17,7 @@ INPUT = 0.4  # differential, alternating in sign from one period to the next
 # only leakage sets, so both ends are started from: cmfb at vss (the outputs rest high) and at
 # vdd (they rest low). Each start is the clock's source and the deck's initial conditions; every
 # start runs the same clock from t = 0, a sample phase and then the hold of period 1.
-CLOCK_LOW = "Vck ck 0 pulse(0 {vdd} 0 10n 10n 24.99u 50u)"
+CLOCK_LOW = sh.CLOCK
 CLOCK_HIGH = "Vck ck 0 pulse({vdd} 0 25u 10n 10n 24.99u 50u)"
 STARTS = {
     "hold": (CLOCK_LOW, ""),
@@ -38,22 +37,7 @@ def deck(env, cells, start, code, periods, iref, tmax, options):
     clock, extra = STARTS[start]
     return f"""* restart bench, start {start}, code {code}
 {env.header}{cells}
-Vdd vdd 0 {{vdd}}
-Iref vdd iref {iref}
-{kit.trim_sources(code)}{clock}
-Rck ck clk 1k
-Vd vd 0 pwl(
-{sh.stimulus(levels)} )
-Vcms cms 0 {{vdd/2}}
-Rcm cms vcm 1k
-Eip ips 0 vol='V(cms) + V(vd)/2'
-Ein ins 0 vol='V(cms) - V(vd)/2'
-Rip ips inp 1k
-Rin ins inn 1k
-Xdut vdd 0 inp inn outp outn vcm iref clk trim0 trim1 trim2 spicla_sh
-Clp outp 0 5p
-Cln outn 0 5p
-{extra}{options}.control
+{sh.drive(levels, code, iref, clock)}{extra}{options}.control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2) v(vcm)
 tran 10n {stop:g}u 0 {tmax}
 let vin = v(inp) - v(inn)

@@ -74,14 +74,15 @@ def stimulus(levels):
     return "\n".join(f"+ {t:g}u {v:g}" for t, v in points)
 
 
-def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX, iref=IREF):
-    conditions = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if trim_conditions else ""
-    stop = PERIOD_US * len(levels) + 1
-    return f"""* {title}, code {code}
-{header}{conditions}{cells}
-Vdd vdd 0 {{vdd}}
+CLOCK = "Vck ck 0 pulse(0 {vdd} 0 10n 10n 24.99u 50u)"  # high = sample, 20 kHz, from t = 0
+
+
+def drive(levels, code, iref=IREF, clock=CLOCK):
+    """The whole S/H as the benches drive it: supply, reference, trim pins, the clock and the
+    differential input through 1 kOhm, 5 pF on each output."""
+    return f"""Vdd vdd 0 {{vdd}}
 Iref vdd iref {iref}
-{trim_sources(code)}Vck ck 0 pulse(0 {{vdd}} 0 10n 10n 24.99u 50u)
+{trim_sources(code)}{clock}
 Rck ck clk 1k
 Vd vd 0 pwl(
 {stimulus(levels)} )
@@ -94,7 +95,15 @@ Rin ins inn 1k
 Xdut vdd 0 inp inn outp outn vcm iref clk trim0 trim1 trim2 spicla_sh
 Clp outp 0 5p
 Cln outn 0 5p
-.ic v(xdut.cmfb)=0.55 v(outp)={{vdd/2}} v(outn)={{vdd/2}}
+"""
+
+
+def deck(header, cells, levels, code, trim_conditions, title="trimmed bench", tmax=TMAX, iref=IREF):
+    conditions = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if trim_conditions else ""
+    stop = PERIOD_US * len(levels) + 1
+    return f"""* {title}, code {code}
+{header}{conditions}{cells}
+{drive(levels, code, iref)}.ic v(xdut.cmfb)=0.55 v(outp)={{vdd/2}} v(outn)={{vdd/2}}
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.p2) v(xdut.sump) v(xdut.sumn) v(vcm)
 save v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.z)
