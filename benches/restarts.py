@@ -41,6 +41,10 @@ CASES = [
 ]
 
 
+def bench_name(case):
+    return f"restart_{case.replace('-', '_')}"
+
+
 def configuration():
     """build/restarts/restarts.toml: the macro's configuration, the crossings and a bench a case."""
     lines = [f'include = "{CONFIG.relative_to(ROOT)}"', ""]
@@ -50,7 +54,7 @@ def configuration():
             lines += [f'res = "{rescap}"', f'cap = "{rescap}"']
         lines.append("")
     for case, _, arguments in CASES:
-        lines += ["[[bench]]", f'name = "restart_{case.replace("-", "_")}"',
+        lines += ["[[bench]]", f'name = "{bench_name(case)}"',
                   f'command = "python3 benches/restart.py --periods {PERIODS} {arguments}"',
                   'cell = "spicla_sh"', ""]
     WORK.mkdir(parents=True, exist_ok=True)
@@ -60,7 +64,7 @@ def configuration():
 
 
 def run(config, case, corner):
-    bench = f"restart_{case.replace('-', '_')}"
+    bench = bench_name(case)
     out = WORK / "runs" / case / corner
     cmd = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
            "--samples", "0", "--out", str(out.relative_to(ROOT))]
@@ -77,7 +81,7 @@ def run(config, case, corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("-j", type=int, default=4, help="cases at once, two ngspice threads each")
+    parser.add_argument("-j", type=int, default=4, help="cases at once, an ngspice thread for each start")
     args = parser.parse_args()
 
     config = configuration()

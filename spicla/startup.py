@@ -8,9 +8,9 @@ from spicla.measure import _scalar
 
 
 def _graded(samples, t_settled, period, cycles, tol):
-    """Per cycle 1 to cycles: whether it has a sample, whether that sample lies within tol of its
-    input, and its error. Cycle k runs from t_settled + (k - 1) period to t_settled + k period,
-    and the record must reach a sample in the last cycle."""
+    """Per cycle 1 to cycles: whether its sample lies within tol of its input (a cycle without a
+    sample does not), and that sample's error. Cycle k runs from t_settled + (k - 1) period to
+    t_settled + k period, and the record must reach a sample in the last cycle."""
     t_settled = _scalar(t_settled, "t_settled")
     period = _scalar(period, "period")
     tol = _scalar(tol, "tol")
